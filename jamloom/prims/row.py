@@ -1,0 +1,170 @@
+from dataclasses import dataclass
+
+from jamloom import kit
+
+# spacing between the active areas of neighbours, um
+SAME_KIND = 0.6
+TAP_SPACE = 0.9
+ACROSS_WELL = 2.2
+
+CHANNEL_CLEARANCE = 0.45
+
+
+@dataclass
+class Finger:
+    model: str
+    w: float
+    l: float
+    left: str
+    gate: str
+    right: str
+    name: str = ""
+
+    @property
+    def kind(self):
+        return "p" if self.model.endswith("pmos") else "n"
+
+
+@dataclass
+class Tap:
+    kind: str
+    net: str
+    size: float = 1.0
+
+    @property
+    def well(self):
+        return "p" if self.kind == "ntap" else "n"
+
+
+class Break:
+    """Starts a new n-well, one well spacing away."""
+
+    kind = "break"
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    left: float
+    right: float
+
+
+def _kind(slot):
+    return slot.kind if isinstance(slot, Finger) else slot.well
+
+
+def place(canvas, slots, x0=0.0):
+    """Draws the slots left to right on one baseline; returns terminals (net, x, top) and the n-well boxes."""
+    terminals, wells, x, previous = [], [], x0, None
+    slots = [slot for slot in slots]
+    drawn, placed, tapped = [], [], False
+    for slot in slots:
+        if isinstance(slot, Break):
+            previous = "break"
+            continue
+        kind = _kind(slot)
+        if previous is not None:
+            x += ACROSS_WELL if kind != previous else TAP_SPACE if isinstance(slot, Tap) or tapped else SAME_KIND
+        tapped = isinstance(slot, Tap)
+        draw = _finger if isinstance(slot, Finger) else _tap
+        active, outline = draw(canvas, slot, x, terminals)
+        drawn.append(slot)
+        placed.append(outline)
+        x = active[2]
+        if kind == "p":
+            if previous == "p":
+                wells[-1] = [min(a, b) if i < 2 else max(a, b) for i, (a, b) in enumerate(zip(wells[-1], active))]
+            else:
+                wells.append(list(active))
+        previous = kind
+    margin = canvas.rules["nwell_enclosure_hv"]
+    wells = [canvas.box("NWell", w[0] - margin, w[1] - margin, w[2] + margin, w[3] + margin) for w in wells]
+    _implants(canvas, drawn, placed)
+    return terminals, wells
+
+
+def _implants(canvas, slots, placed):
+    """One ThickGateOx over the row and one pSD over each run of PMOS, since the kit's spacings of both exceed ours."""
+    fingers = [box for slot, box in zip(slots, placed) if isinstance(slot, Finger)]
+    if fingers:
+        canvas.box("ThickGateOx", min(b[0] for b in fingers), min(b[1] for b in fingers),
+                   max(b[2] for b in fingers), max(b[3] for b in fingers))
+    run = []
+    for slot, box in list(zip(slots, placed)) + [(None, None)]:
+        if isinstance(slot, Finger) and slot.kind == "p":
+            run.append(box)
+            continue
+        if run:
+            canvas.box("pSD", min(b[0] for b in run) - 0.18, min(b[1] for b in run) - 0.18,
+                       max(b[2] for b in run) + 0.18, max(b[3] for b in run) + 0.18)
+            run = []
+
+
+def _finger(canvas, finger, x, terminals):
+    made = canvas.kit_cell(kit.PCELLS[finger.model], {"w": f"{finger.w}u", "l": f"{finger.l}u", "ng": 1})
+    placed = canvas.put(made, x - made.bbox("Activ")[0], 0.0)
+    active = placed.bbox("Activ")
+    strips = [box for box in placed.boxes("Metal1") if box[1] <= active[1] + 0.01]
+    strips = sorted(strips, key=lambda box: box[0])
+    poly = placed.bbox("GatPoly")
+    centre = (poly[0] + poly[2]) / 2
+    pad = canvas.contact_poly(centre, active[3], poly[2] - poly[0])
+    enclosure = canvas.rules["tgo_gate_enclosure"]
+    outline = (active[0] - 0.27, poly[1] - enclosure, active[2] + 0.27, pad[3] + enclosure)
+    left, right = strips[0], strips[-1]
+    terminals.append((finger.left, (left[0] + left[2]) / 2, left[3]))
+    terminals.append((finger.gate, centre, pad[3]))
+    terminals.append((finger.right, (right[0] + right[2]) / 2, right[3]))
+    return active, outline
+
+
+def _tap(canvas, tap, x, terminals):
+    size = f"{tap.size}u"
+    made = canvas.kit_cell(kit.TAPS[tap.kind], {"w": size, "l": size})
+    placed = canvas.put(made, x - made.bbox("Activ")[0], 0.0)
+    metal = placed.bbox("Metal1")
+    terminals.append((tap.net, (metal[0] + metal[2]) / 2, metal[3]))
+    active = placed.bbox("Activ")
+    return active, active
+
+
+def channel(canvas, terminals, bottom, ports=(), gap=0.6):
+    """Left-edge channel routing: one Metal2 track segment per net, Metal1 risers from each terminal."""
+    rules = canvas.rules
+    width = rules["via_size"] + 2 * rules["via_enclosure"]
+    pitch = width + rules["mx_space"]
+    spans = {}
+    for net, x, _ in terminals:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net in ports:
+        if net not in spans:
+            raise ValueError(f"port {net} has no terminal in the row")
+    for net, (low, high) in spans.items():
+        if high - low < 1.0:
+            middle = (low + high) / 2
+            spans[net] = (middle - 0.5, middle + 0.5)
+    rows, tracks = [], {}
+    for net in sorted(spans, key=lambda name: spans[name]):
+        low, high = spans[net]
+        for index, end in enumerate(rows):
+            if end + gap < low:
+                rows[index] = high
+                break
+        else:
+            index = len(rows)
+            rows.append(high)
+        y = bottom + index * pitch + width / 2
+        tracks[net] = Track(net, y, low - 0.15, high + 0.15)
+    for track in tracks.values():
+        canvas.hwire("Metal2", track.left, track.right, track.y, width)
+    for net, x, top in terminals:
+        track = tracks[net]
+        canvas.vwire("Metal1", x, top - 0.1, track.y, rules["m1_width"])
+        canvas.via(1, x, track.y, lower="y", upper="x")
+    for net in ports:
+        track = tracks[net]
+        canvas.label("Metal2", net, (track.left + track.right) / 2, track.y)
+    height = len(rows) * pitch
+    return tracks, bottom + height

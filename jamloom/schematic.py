@@ -1,0 +1,78 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jamloom import kit
+
+
+class SchematicError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+    def size(self, key):
+        if key not in self.params:
+            raise SchematicError(f"device {self.name} has no {key}")
+        return kit.micron(self.params[key])
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: dict
+
+    def device(self, name):
+        if name not in self.devices:
+            raise SchematicError(f"subcircuit {self.name} has no device {name}")
+        return self.devices[name]
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise SchematicError("a continuation line stands before any line")
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def read(path, name):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SchematicError(f"cannot read {path}: {error}") from None
+    inside, ports, devices = False, None, {}
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            if inside:
+                ports = [word for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            if inside:
+                return Subcircuit(name, ports, devices)
+        elif inside:
+            if keyword[0] != "x":
+                raise SchematicError(f"{path}: {words[0]} is not a kit device instance")
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if len(nodes) < 2:
+                raise SchematicError(f"{path}: {words[0]} has no model")
+            model = nodes.pop()
+            if model not in kit.PCELLS:
+                raise SchematicError(f"{path}: {words[0]} uses {model}, which is not a kit device")
+            devices[words[0].lower()] = Device(words[0].lower(), nodes, model, params)
+    raise SchematicError(f"{path} holds no complete subcircuit {name}")

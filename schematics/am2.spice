@@ -1,0 +1,24 @@
+* Track-and-hold analog memory [AM]2 of the processing element
+*
+* The store switch is drawn 2 um long so that a saturated pixel on its far
+* side leaks well under the droop limit (design review DR7). The follower sits
+* in its own n-well with its body on its source, so its level shift does not
+* carry body effect. The read switch is a transmission gate because pix spans
+* 1.05 V to 2.25 V, where neither an NMOS nor a PMOS alone conducts at 3.0 V.
+
+.subckt am2 vdd vss vbp st rd rdb in pix
+
+* STORE
+xstore in st hold vss sg13_hv_nmos w=0.3u l=2u ng=1
+xhold hold vss cap_cmim w=12u l=6.2u
+
+* READ FOLLOWER
+xfollow vss hold out out sg13_hv_pmos w=2u l=1u ng=1
+xenable bias rdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsource out vbp bias vdd sg13_hv_pmos w=1u l=2u ng=1
+
+* READ SWITCH
+xreadn out rd pix vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xreadp out rdb pix vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+
+.ends am2
