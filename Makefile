@@ -1,31 +1,45 @@
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
-export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PYTHON ?= python3
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 
 CELLS := am2
 GDS := $(CELLS:%=build/gds/%.gds)
-CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py)
 
-.PHONY: all test signoff check pending clean
+.PHONY: all venv test signoff check pending kit clean
 
-all: $(GDS)
+all: kit $(GDS)
 
-build/gds/%.gds: schematics/%.spice jamloom/blocks/%.py $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py)
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "ihp-sg13g2 is not installed under PDK_ROOT"; exit 1; }
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+# LAYOUTS
+build/gds/%.gds: schematics/%.spice jamloom/blocks/%.py $(LAYOUT_SOURCES) | kit
 	$(KLAYOUT) -zz -r jamloom/layout/build.py -rd cell=$* -rd out=$@
 
-test:
+# CHECKS
+test: venv kit
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+signoff: venv all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: all
+check: venv all
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status

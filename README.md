@@ -1,0 +1,50 @@
+# jamloom
+
+jamloom draws matched layout primitives for the IHP SG13G2 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos, cap_cmim) and builds from them the processing
+element of a SIMD vision chip. Each element holds a photodiode front end, two
+track-and-hold analog memories ([AM]2) and an analog arithmetic unit of four
+five-transistor multipliers on one shared load. Four elements form a 2x2 tile,
+mirrored about both axes, which is the block that is signed off whole.
+
+## What is built
+
+| cell | what it is | state |
+| --- | --- | --- |
+| am2 | analog memory: 2 um store switch, hold capacitor on cap_cmim, PMOS read follower in its own well with a gated current source, transmission-gate read switch onto pix | drawn, DRC, LVS and extraction clean, droop met at tt, slow and fast |
+| a2u, pe, tile | multipliers, load, front end, tile | not built, see signoff/pending |
+
+The memory's schematic is `schematics/am2.spice`, written as a SPICE
+subcircuit. The layout generator `jamloom/blocks/am2.py` reads the device
+list and every size from it and places the devices from its own placement
+description, so schematic and layout cannot disagree on a size. Devices are
+the kit's SG13_dev PCells; our code draws only wires, vias, rings and labels.
+
+Open items of the whole brief stand in `signoff/pending`, one row each.
+
+## Set-up and the two commands
+
+On a fresh machine with the tools below, from the project's root:
+
+    make signoff     # builds every layout and signs off every configuration in signoff/
+    make test        # the Python tests
+
+Both create the virtual environment `.venv` with the package and its
+dependencies first. `make check` runs the tests and the sign-off and then
+prints `signoff/pending`; `.ci/run` does the same on CI after installing the
+system packages it needs.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| signoff | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
+| KLayout with the kit's SG13_dev PCells | drawing, `klayout -zz -r` |
+| ngspice 45 with the kit's OSDI models | benches |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| Python 3.11 | numpy, scipy, gdstk, jinja2, pytest, klayout |
+| ihp-sg13g2 under `$PDK_ROOT` | models, PCells and decks |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means every failing item is on the pending list, which is
+not a sign-off either.
