@@ -1,0 +1,98 @@
+import math
+
+import numpy
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# READING
+def read_wrdata(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: not a text file") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasurementError(f"{path}: empty file")
+
+    # Header of names
+    names = rows[0][1]
+    if is_number(names[0]):
+        raise MeasurementError(f"{path}: no header line of names; set wr_vecnames before wrdata")
+    if "time" not in names:
+        raise MeasurementError(f"{path}: no time column in the header")
+    if len(set(names)) != len(names):
+        raise MeasurementError(f"{path}: repeated column names; set wr_singlescale before wrdata")
+
+    # Rows of numbers
+    values = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
+        row = []
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}: line {number}: {name} is not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}: line {number}: {name} is {field}")
+            row.append(value)
+        values.append(row)
+    if len(values) < 2:
+        raise MeasurementError(f"{path}: {len(values)} rows of data, at least 2 needed")
+
+    # Time order
+    table = numpy.array(values)
+    time = table[:, names.index("time")]
+    backward = numpy.flatnonzero(numpy.diff(time) <= 0)
+    if backward.size:
+        number = rows[backward[0] + 2][0]
+        raise MeasurementError(f"{path}: line {number}: time does not increase")
+
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def falls(time, strobe):
+    """Times at which the strobe falls through half of its starting level, interpolated between samples."""
+    time = numpy.asarray(time, dtype=float)
+    strobe = numpy.asarray(strobe, dtype=float)
+    if time.shape != strobe.shape or time.size < 2:
+        raise MeasurementError("time and strobe differ in length or hold fewer than 2 samples")
+
+    # Strobe starts high
+    level = strobe[0]
+    if not (level > 0 and level >= 0.5 * strobe.max()):
+        raise MeasurementError(f"the strobe starts at {level:.6g} V, not high")
+
+    # Falls through half
+    half = 0.5 * level
+    high = strobe >= half
+    crossings = numpy.flatnonzero(high[:-1] & ~high[1:])
+    times = []
+    for before in crossings:
+        after = before + 1
+        fraction = (strobe[before] - half) / (strobe[before] - strobe[after])
+        times.append(float(time[before] + fraction * (time[after] - time[before])))
+    return times
+
+
+def open_time(time, strobe):
+    times = falls(time, strobe)
+    if not times:
+        raise MeasurementError(f"the strobe never falls below half of {numpy.asarray(strobe)[0]:.6g} V")
+    return times[0]

@@ -1,0 +1,74 @@
+import argparse
+import os
+import sys
+
+import numpy
+
+from jamloom.analysis.records import MeasurementError, falls, read_wrdata
+
+DIRECTIONS = ("up", "down")
+
+# after the write strobe closes, s
+SETTLE = 1e-6
+
+
+# MEASUREMENT
+
+def lag_mv(data, settle=SETTLE):
+    """Image lag: pix of a copy that held the opposite end, less pix of one that held the same level."""
+    for name in ("time", "v(st)"):
+        if name not in data:
+            raise MeasurementError(f"no {name} column")
+    time = data["time"]
+    strobes = falls(time, data["v(st)"])
+    if len(strobes) < 2:
+        raise MeasurementError(f"the strobe falls {len(strobes)} times; a preset and a write need two")
+    at = strobes[-1] + settle
+    if at > time[-1]:
+        raise MeasurementError(f"the record ends at {time[-1]:.6g} s, before {at:.6g} s")
+
+    # Lag of each direction
+    cases = {}
+    for direction in DIRECTIONS:
+        names = [f"v(pix_{direction}_lag)", f"v(pix_{direction}_ref)"]
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise MeasurementError(f"no {' or '.join(missing)} column")
+        lagging, reference = (numpy.interp(at, time, data[name]) for name in names)
+        cases[direction] = 1e3 * abs(float(lagging - reference))
+    return max(cases.values()), cases
+
+
+def measure(path):
+    data = read_wrdata(path)
+    try:
+        return lag_mv(data)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jamloom.analysis.store",
+                                     description="Store lag at pix of am2, worse of the two directions.")
+    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/store.txt if omitted")
+    arguments = parser.parse_args(argv)
+    try:
+        path = arguments.file
+        if path is None:
+            if not os.environ.get("SIGNOFF_DIR"):
+                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "store.txt")
+        worst, cases = measure(path)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for direction, value in cases.items():
+        print("lag_%s_mv = %.6g" % (direction, value))
+    print("lag_mv = %.6g" % worst)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
