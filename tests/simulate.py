@@ -1,0 +1,60 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+# cmim edge capacitance of the kit's model, F per um of perimeter
+CMIM_EDGE = 40e-18
+CMIM_AREA = 1.5e-15
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "pe.limits.toml").read_text())
+    return next(entry for entry in limits["corner"] if entry["name"] == name)
+
+
+def header(point):
+    cap = point.get("cap", "typ")
+    return "\n".join([
+        f".lib cornerMOShv.lib mos_{point['process']}",
+        f".lib cornerCAP.lib cap_{cap}",
+        f".temp {point['temp']}",
+        f".include {ROOT / 'schematics' / 'am2.spice'}",
+    ])
+
+
+def ngspice(folder, deck):
+    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=300)
+    assert done.returncode == 0 and "Error" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def value(text, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
+    assert found, f"{name} not printed"
+    return float(found[-1])
+
+
+
+
+def deck(name, point, **params):
+    """benches/NAME.sp on the schematic at one corner; later .param lines win, as under signoff."""
+    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    overrides = {"vdd": point["vdd"]} | params
+    tail = "".join(f".param {key}={value}\n" for key, value in overrides.items())
+    return f"{title}\n{header(point)}\n{body}".replace("\n.end\n", f"\n{tail}.end\n")
+
+
+def bench(name, point, folder, **params):
+    folder.mkdir(exist_ok=True)
+    return ngspice(folder, deck(name, point, **params))
