@@ -10,7 +10,7 @@
 
 * STORE
 xstore in st hold vss sg13_hv_nmos w=0.3u l=2u ng=1
-xhold hold vss cap_cmim w=12u l=6.2u
+xhold hold vss cap_cmim w=15.4u l=4.8u
 
 * READ FOLLOWER
 xfollow vss hold out out sg13_hv_pmos w=2u l=1u ng=1

@@ -17,8 +17,8 @@ PLACEMENT = [
     ("xenable", "bias"),
     ("ntap", "vdd"),
     ("well", None),
-    ("ntap", "out"),
     ("xfollow", "out"),
+    ("ntap", "out"),
 ]
 CAPACITOR = "xhold"
 PORTS_ON_TRACKS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from jamloom import kit
 
 WIDTH = 0.78
-MARGIN = 0.8
+MARGIN = 0.6
 
 
 class RingError(ValueError):

@@ -5,7 +5,8 @@ from jamloom import kit
 # spacing between the active areas of neighbours, um
 SAME_KIND = 0.6
 TAP_SPACE = 0.9
-ACROSS_WELL = 2.2
+ACROSS_WELL = 1.3
+WELL_TO_WELL = 1.9
 
 CHANNEL_CLEARANCE = 0.45
 
@@ -63,6 +64,9 @@ def place(canvas, slots, x0=0.0):
         if isinstance(slot, Break):
             previous = "break"
             continue
+        if previous == "break":
+            x += WELL_TO_WELL
+            previous = None
         kind = _kind(slot)
         if previous is not None:
             x += ACROSS_WELL if kind != previous else TAP_SPACE if isinstance(slot, Tap) or tapped else SAME_KIND
