@@ -8,7 +8,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py)
 
-.PHONY: all venv test signoff check pending kit clean
+.PHONY: all venv test signoff check pending crossings kit clean
 
 all: kit $(GDS)
 
@@ -35,6 +35,11 @@ test: venv kit
 
 signoff: venv all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Crossings of the operating range, run outside CI; the figures go into doc/am2.rst.
+crossings: venv all
+	signoff sim benches/crossings/pe.toml droop --corner fast_hot --samples 40
+	signoff sim benches/crossings/pe.toml droop --corner slow_cold
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

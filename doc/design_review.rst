@@ -69,3 +69,41 @@ Findings
      - major
      - our own fill generator with keep-out around hold and summing nodes
      - not built yet (``jamloom:fill:tile``)
+
+Second review
+-------------
+
+A second review of the plan raised five cases by reading, without
+simulation. We ran the shortest simulation that could show each one where
+the part exists, and put the rule into our description of the part where it
+does not. Each case that held stays open in ``signoff/pending`` until its part
+is built and meets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - case
+     - failing case
+     - what we ran and found
+     - rule adopted, and state
+   * - 1
+     - ``col`` is one global line, so every PE of a column drives the shared bus at once and two outputs average out
+     - nothing to simulate: no tile or sequencer exists. The case holds on the plan as written, since the bus is shared by the column
+     - ``col`` becomes a row select, one line and one sequencer output per PE row of the tile; rows are pulsed in turn with ``rd`` and the coefficients held until the last row is read. Not built yet (``jamloom:review:col_select``)
+   * - 2
+     - sf and fs move the two followers of the pixel path in opposite senses and are never run
+     - ``benches/review/pixel_skew.sp``, the memory's follower behind a front end stand-in sized for the probe (vrst 2.55 V), run by ``benches/review/corners.py``: pix moves about 95 mV from tt at sf and 85 C and at fs and -40 C, against 25 mV at ss and ff. With vrst at 2.55 V the dark pixel sat above 2.25 V at every corner; the same deck with vrst at 2.2 V put every corner inside. The droop bench alone shows the memory's follower moving pix by about 80 mV at the skewed corners (see the analog memory note). The case holds
+     - sf_hot (sf, 3.0 V, 85 C) and fs_cold (fs, 3.6 V, -40 C) are corners of ``signoff/pe.toml``, so every binding row runs there; droop and store_lag are met at both. The front end must place the dark pixel inside the window at fs_cold. Still open for the front end (``jamloom:review:skewed_corners``)
+   * - 3
+     - no store strobe width and no earlier memory content are stated, so a bench that starts the hold node at 0 V passes while a weak front end pull-down leaves image lag
+     - the store bench presets each hold node to the opposite end of its range and writes with one 1 us strobe from a stiff source: the memory's own lag is below 1e-6 mV at all five corners, so the switch is not the limit. The front end, which sets the pull-down, is not built
+     - the shortest store strobe is 1 us for the sequencer, the front end and every bench, and benches preset each hold node to the opposite end. The front end's pull-down must discharge the 112 fF hold capacitance over the 1.2 V store range well inside that strobe at every corner. Memory part met (row store_lag); the front end part is not built yet (``jamloom:review:store_drive``)
+   * - 4
+     - the 2 uA load cannot carry four full-scale products, and the study's third gate omits window4
+     - ``benches/review/load_linearity.sp``, the plan's example load (0.3/0.9 um diode over 0.3/14 um in triode, drawn as two 0.3/7 um devices), tt and ss: at 2 uA the straight-line residual over +/- 1.76 uA is 3.55 % at tt and 3.95 % at ss, 85 C, 3.0 V; 4 uA gives 2.90 % at tt but leaves the triode region at ss. The conductance at 2 uA is 3.5 uS at tt and 2.3 uS at ss, under 4.4 uS. The plan's 139 mV at +/- 0.44 uA came out as 127 mV. The fit is computed in the probe's control script, which has no tests of its own. The case holds
+     - the study sizes the load for four full-scale products at every corner and gates window4 in its third step with the other A2U rows. Not built yet (``jamloom:review:load_headroom``)
+   * - 5
+     - a tile that stores nothing reads a flat line with zero residual and passes the pattern row, as do levels read back in reversed order
+     - nothing to simulate: the tile and the pattern measurement do not exist. The case holds for a residual-only measurement
+     - the pattern measurement fails unless the fitted slope is positive and within 20 % of the designed gain of the read path, and unless the eight written levels are distinct and span at least 80 % of the pixel range. Not written yet (``jamloom:review:pattern_slope``)

@@ -117,5 +117,7 @@ RULES = {
     "tm1_space": 1.64,
     "gate_endcap": 0.18,
     "tgo_gate_enclosure": 0.34,
+    "tgo_active_enclosure": 0.27,
+    "psd_active_enclosure": 0.18,
     "nwell_enclosure_hv": 0.62,
 }

@@ -23,7 +23,9 @@ PLACEMENT = [
 CAPACITOR = "xhold"
 PORTS_ON_TRACKS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]
 
-# gap between the bottom plate and the hold node's landing, um
+# um
+PLATE_LEFT = -0.3
+PLATE_STRAP = 0.6
 LANDING_GAP = 1.2
 
 
@@ -68,40 +70,42 @@ def draw(canvas, path=SCHEMATIC):
     circuit = schematic.read(path, "am2")
     terminals, wells = row.place(canvas, slots(circuit))
     top = max(top for _, _, top in terminals) + row.CHANNEL_CLEARANCE
-    tracks, channel_top = row.channel(canvas, terminals, top, ports=[])
-    hold = tracks["hold"]
+    tracks, channel_top = row.channel(canvas, terminals, top, ports=PORTS_ON_TRACKS)
+    width = row.track_width(canvas.rules)
 
     # CAPACITOR
+    # The plate starts at the row's left edge and is centred on the devices and their channel.
     cap = circuit.device(CAPACITOR)
     made = canvas.kit_cell("cmim", {"w": f"{cap.size('w')}u", "l": f"{cap.size('l')}u"})
     plate = made.bbox("Metal5")
-    x0 = -0.3 - plate[0]
-    y0 = (channel_top + min(w[1] for w in wells)) / 2 - (plate[1] + plate[3]) / 2
-    placed = canvas.put(made, x0, y0)
+    middle = (channel_top + min(well[1] for well in wells)) / 2
+    placed = canvas.put(made, PLATE_LEFT - plate[0], middle - (plate[1] + plate[3]) / 2)
     plate = placed.bbox("Metal5")
-    landing = plate[2] + LANDING_GAP + 0.31
-    if landing > hold.right:
-        hold.right = landing + 0.3
-        canvas.hwire("Metal2", hold.left, hold.right, hold.y, 0.21)
+
+    # HOLD LANDING
+    # The top plate comes down through TopVia1 onto a Metal5 island beside the bottom plate.
+    hold = tracks["hold"]
+    island = canvas.rules["topvia1_size"] / 2 + canvas.rules["topvia1_m5_enclosure"]
+    landing = plate[2] + LANDING_GAP + island
+    if landing + island > hold.right:
+        hold.right = landing + island
+        canvas.hwire("Metal2", hold.left, hold.right, hold.y, width)
     canvas.stack(landing, hold.y, 2, 5)
     canvas.top_via(landing, hold.y)
-    metal = placed.bbox("TopMetal1")
     strap = canvas.rules["tm1_width"] / 2
-    canvas.box("TopMetal1", metal[2] - 1.0, hold.y - strap, landing, hold.y + strap)
+    canvas.box("TopMetal1", placed.bbox("TopMetal1")[2] - 2 * strap, hold.y - strap, landing, hold.y + strap)
 
     # RING
-    ring = guard_ring(canvas, "ptap", "vss", around=None)
+    ring = guard_ring(canvas, "ptap", "vss")
     vss = tracks["vss"]
-    canvas.hwire("Metal2", vss.left, ring.bar_centre("right"), vss.y, 0.21)
+    canvas.hwire("Metal2", vss.left, ring.bar_centre("right"), vss.y, width)
     canvas.via(1, ring.bar_centre("right"), vss.y, lower="y", upper="x")
-    ring_top = ring.bar_centre("top")
+
+    # BOTTOM PLATE TO RING
     for fraction in (0.15, 0.5, 0.85):
         x = plate[0] + fraction * (plate[2] - plate[0])
-        canvas.stack(x, ring_top, 1, 5)
-        canvas.vwire("Metal5", x, plate[3] - 0.5, ring_top, 0.6)
-    for net in PORTS_ON_TRACKS:
-        track = tracks[net]
-        canvas.label("Metal2", net, (track.left + track.right) / 2, track.y)
+        canvas.stack(x, ring.bar_centre("top"), 1, 5)
+        canvas.vwire("Metal5", x, plate[3] - 0.5, ring.bar_centre("top"), PLATE_STRAP)
     return circuit, ring
 
 

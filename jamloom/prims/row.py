@@ -56,9 +56,8 @@ def _kind(slot):
 
 
 def place(canvas, slots, x0=0.0):
-    """Draws the slots left to right on one baseline; returns terminals (net, x, top) and the n-well boxes."""
+    """Draws the slots left to right on one baseline; returns the terminals as (net, x, top) and the n-well boxes."""
     terminals, wells, x, previous = [], [], x0, None
-    slots = [slot for slot in slots]
     drawn, placed, tapped = [], [], False
     for slot in slots:
         if isinstance(slot, Break):
@@ -94,14 +93,14 @@ def _implants(canvas, slots, placed):
     if fingers:
         canvas.box("ThickGateOx", min(b[0] for b in fingers), min(b[1] for b in fingers),
                    max(b[2] for b in fingers), max(b[3] for b in fingers))
-    run = []
+    run, margin = [], canvas.rules["psd_active_enclosure"]
     for slot, box in list(zip(slots, placed)) + [(None, None)]:
         if isinstance(slot, Finger) and slot.kind == "p":
             run.append(box)
             continue
         if run:
-            canvas.box("pSD", min(b[0] for b in run) - 0.18, min(b[1] for b in run) - 0.18,
-                       max(b[2] for b in run) + 0.18, max(b[3] for b in run) + 0.18)
+            canvas.box("pSD", min(b[0] for b in run) - margin, min(b[1] for b in run) - margin,
+                       max(b[2] for b in run) + margin, max(b[3] for b in run) + margin)
             run = []
 
 
@@ -114,8 +113,8 @@ def _finger(canvas, finger, x, terminals):
     poly = placed.bbox("GatPoly")
     centre = (poly[0] + poly[2]) / 2
     pad = canvas.contact_poly(centre, active[3], poly[2] - poly[0])
-    enclosure = canvas.rules["tgo_gate_enclosure"]
-    outline = (active[0] - 0.27, poly[1] - enclosure, active[2] + 0.27, pad[3] + enclosure)
+    gate, side = canvas.rules["tgo_gate_enclosure"], canvas.rules["tgo_active_enclosure"]
+    outline = (active[0] - side, poly[1] - gate, active[2] + side, pad[3] + gate)
     left, right = strips[0], strips[-1]
     terminals.append((finger.left, (left[0] + left[2]) / 2, left[3]))
     terminals.append((finger.gate, centre, pad[3]))
@@ -133,10 +132,14 @@ def _tap(canvas, tap, x, terminals):
     return active, active
 
 
+def track_width(rules):
+    return rules["via_size"] + 2 * rules["via_enclosure"]
+
+
 def channel(canvas, terminals, bottom, ports=(), gap=0.6):
     """Left-edge channel routing: one Metal2 track segment per net, Metal1 risers from each terminal."""
     rules = canvas.rules
-    width = rules["via_size"] + 2 * rules["via_enclosure"]
+    width = track_width(rules)
     pitch = width + rules["mx_space"]
     spans = {}
     for net, x, _ in terminals:
