@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, open_time, read_wrdata
+from jamloom.analysis.records import MeasurementError, open_time, post_script, read_wrdata
 
 CASES = 6
 
@@ -51,31 +49,9 @@ def measure(path):
 
 
 # COMMAND LINE
-
-def default_path():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("no file given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, "droop.txt")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m jamloom.analysis.droop",
-        description="Droop at pix of the am2 hold, largest of the six cases.")
-    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/droop.txt if omitted")
-    arguments = parser.parse_args(argv)
-
-    try:
-        worst, cases = measure(arguments.file or default_path())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    for case, value in cases.items():
-        print("droop_%s_mv = %.6g" % (case, value))
-    print("droop_mv = %.6g" % worst)
-    return 0
+    return post_script(argv, "jamloom.analysis.droop", "droop.txt",
+                       "Droop at pix of the am2 hold, largest of the six cases.", droop_mv, "droop")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,7 @@
+import argparse
 import math
+import os
+import sys
 
 import numpy
 
@@ -96,3 +99,30 @@ def open_time(time, strobe):
     if not times:
         raise MeasurementError(f"the strobe never falls below half of {numpy.asarray(strobe)[0]:.6g} V")
     return times[0]
+
+
+# COMMAND LINE
+def post_script(argv, module, record, description, measure, figure):
+    """A bench's post script: measure the record of one run and print each case, then the figure."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("file", nargs="?", help=f"wrdata record, $SIGNOFF_DIR/{record} if omitted")
+    arguments = parser.parse_args(argv)
+    try:
+        path = arguments.file
+        if path is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
+            path = os.path.join(folder, record)
+        data = read_wrdata(path)
+        try:
+            worst, cases = measure(data)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for case, value in cases.items():
+        print("%s_%s_mv = %.6g" % (figure, case, value))
+    print("%s_mv = %.6g" % (figure, worst))
+    return 0

@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, falls, read_wrdata
+from jamloom.analysis.records import MeasurementError, falls, post_script, read_wrdata
 
 DIRECTIONS = ("up", "down")
 
@@ -48,26 +46,9 @@ def measure(path):
 
 
 # COMMAND LINE
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m jamloom.analysis.store",
-                                     description="Store lag at pix of am2, worse of the two directions.")
-    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/store.txt if omitted")
-    arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file
-        if path is None:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "store.txt")
-        worst, cases = measure(path)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for direction, value in cases.items():
-        print("lag_%s_mv = %.6g" % (direction, value))
-    print("lag_mv = %.6g" % worst)
-    return 0
+    return post_script(argv, "jamloom.analysis.store", "store.txt",
+                       "Store lag at pix of am2, worse of the two directions.", lag_mv, "lag")
 
 
 if __name__ == "__main__":
