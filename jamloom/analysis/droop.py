@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, open_time, post_script, read_wrdata
+from jamloom.analysis.records import MeasurementError, measure_file, open_time, post_script
 
 CASES = 6
 
@@ -41,11 +41,7 @@ def case_name(column):
 
 
 def measure(path):
-    data = read_wrdata(path)
-    try:
-        return droop_mv(data)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return measure_file(path, droop_mv)
 
 
 # COMMAND LINE

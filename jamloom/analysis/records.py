@@ -101,6 +101,14 @@ def open_time(time, strobe):
     return times[0]
 
 
+def measure_file(path, measure):
+    data = read_wrdata(path)
+    try:
+        return measure(data)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 # COMMAND LINE
 def post_script(argv, module, record, description, measure, figure):
     """A bench's post script: measure the record of one run and print each case, then the figure."""
@@ -114,11 +122,7 @@ def post_script(argv, module, record, description, measure, figure):
             if not folder:
                 raise MeasurementError("no file given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, record)
-        data = read_wrdata(path)
-        try:
-            worst, cases = measure(data)
-        except MeasurementError as error:
-            raise MeasurementError(f"{path}: {error}") from None
+        worst, cases = measure_file(path, measure)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, falls, post_script, read_wrdata
+from jamloom.analysis.records import MeasurementError, falls, measure_file, post_script
 
 DIRECTIONS = ("up", "down")
 
@@ -38,11 +38,7 @@ def lag_mv(data, settle=SETTLE):
 
 
 def measure(path):
-    data = read_wrdata(path)
-    try:
-        return lag_mv(data)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return measure_file(path, lag_mv)
 
 
 # COMMAND LINE
