@@ -92,6 +92,12 @@ The cell measures 23.1 um by 8.8 um, 203.48 um2 from LVS in the sign-off run
 of ``signoff/pe.toml``. DRC, LVS and extraction pass there, with 19.5 fF of
 wiring capacitance.
 
+Two such cells alone would take 68 % of the 600 um2 of the PE. The single
+row with its channel is longer than the capacitor needs, so the PE layout
+has to share the guard ring and the wells between the memories and stack
+the capacitors over the A2U, or the memory has to be redrawn in two rows.
+The area row stays open with the PE (``pe:spec:area``).
+
 Results
 -------
 
@@ -110,18 +116,18 @@ own row for the second review's case 3.
      - fs_cold
      - limit
    * - droop (mV)
-     - 0.0043
-     - 0.040
-     - 0.0046
-     - 0.069
-     - 0.0046
+     - 0.0067
+     - 0.043
+     - 0.0031
+     - 0.072
+     - 0.0029
      - at most 10
    * - store_lag (mV)
-     - 3.2e-7
-     - 3.1e-7
-     - 7.5e-7
-     - 4.4e-7
-     - 7.7e-7
+     - 2.8e-7
+     - 4.1e-7
+     - 7.9e-7
+     - 3.5e-7
+     - 1.2e-6
      - at most 1
 
 Droop at tt, fast and fs_cold is a few microvolts and of either sign from
@@ -162,10 +168,10 @@ two crossings of the operating range, kept in ``benches/crossings/pe.toml``.
      - droop (mV)
    * - fast_hot
      - ff, 3.0 V, 85 C, bcs
-     - 0.330 nominal; 0.297 to 0.518 over 40 mismatch samples, sigma 0.053
+     - 0.333 nominal; 0.300 to 0.520 over 40 mismatch samples, sigma 0.053
    * - slow_cold
      - ss, 3.0 V, -40 C, wcs
-     - 0.0038
+     - 0.0026
 
 The fast and hot crossing is the design review's worst case for a saturated
 pixel, which predicted 0.4 mV nominal and 0.7 mV at three sigma for a 2 um

@@ -97,7 +97,7 @@ is built and meets it.
      - sf_hot (sf, 3.0 V, 85 C) and fs_cold (fs, 3.6 V, -40 C) are corners of ``signoff/pe.toml``, so every binding row runs there; droop and store_lag are met at both. The front end must place the dark pixel inside the window at fs_cold. Still open for the front end (``jamloom:review:skewed_corners``)
    * - 3
      - no store strobe width and no earlier memory content are stated, so a bench that starts the hold node at 0 V passes while a weak front end pull-down leaves image lag
-     - the store bench presets each hold node to the opposite end of its range and writes with one 1 us strobe from a stiff source: the memory's own lag is below 1e-6 mV at all five corners, so the switch is not the limit. The front end, which sets the pull-down, is not built
+     - the store bench presets each hold node to the opposite end of its range and writes with one 1 us strobe from a stiff source: the memory's own lag is at most 1.3e-6 mV at all five corners, so the switch is not the limit. The front end, which sets the pull-down, is not built
      - the shortest store strobe is 1 us for the sequencer, the front end and every bench, and benches preset each hold node to the opposite end. The front end's pull-down must discharge the 112 fF hold capacitance over the 1.2 V store range well inside that strobe at every corner. Memory part met (row store_lag); the front end part is not built yet (``jamloom:review:store_drive``)
    * - 4
      - the 2 uA load cannot carry four full-scale products, and the study's third gate omits window4
