@@ -88,6 +88,12 @@ with its top plate brought down through TopVia1 beside the bottom plate, and
 a ptap ring tied to vss closes the cell. Every port is labelled on its Metal2
 track.
 
+The devices, taps and capacitor are the kit's PCells. Besides wires, vias,
+the ring and labels, our code draws the poly landing of each gate contact and
+one n-well, pSD and ThickGateOx over each run of like devices, because the
+kit's spacing rules for these layers are wider than the gaps between the
+PCells' own shapes.
+
 The cell measures 23.1 um by 8.8 um, 203.48 um2 from LVS in the sign-off run
 of ``signoff/pe.toml``. DRC, LVS and extraction pass there, with 19.5 fF of
 wiring capacitance.

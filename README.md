@@ -18,7 +18,10 @@ The memory's schematic is `schematics/am2.spice`, written as a SPICE
 subcircuit. The layout generator `jamloom/blocks/am2.py` reads the device
 list and every size from it and places the devices from its own placement
 description, so schematic and layout cannot disagree on a size. Devices are
-the kit's SG13_dev PCells; our code draws only wires, vias, rings and labels.
+the kit's SG13_dev PCells. Our code draws wires, vias, rings and labels, and
+the gate contacts, wells and implants that join neighbouring PCells. The
+memory is described in `doc/am2.rst`, and the design review with the runs
+that cover each finding in `doc/design_review.rst`.
 
 Open items of the whole brief stand in `signoff/pending`, one row each.
 
