@@ -84,5 +84,5 @@ def test_abba_pair_draws_six_gates(tmp_path):
     top = layout.top_cell()
     gates = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) & db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
     assert gates.merged().count() == 6
-    labels = {text.string for text in top.shapes(layout.layer(10, 25)).each() if text.is_text() for text in [text.text]}
+    labels = {shape.text.string for shape in top.shapes(layout.layer(10, 25)).each() if shape.is_text()}
     assert {"da", "db", "ga", "gb", "s"} <= labels
