@@ -1,4 +1,5 @@
 import pytest
+from simulate import CAP_SCALE, CMIM_AREA, CMIM_EDGE
 
 from jamloom import schematic
 from jamloom.blocks import am2
@@ -32,7 +33,7 @@ def test_changed_size_reaches_the_layout(tmp_path):
 def test_hold_capacitance_at_least_100_fF_at_bcs():
     cap = schematic.read(am2.SCHEMATIC, "am2").device("xhold")
     w, l = cap.size("w"), cap.size("l")
-    assert 0.9 * 1.5e-15 * w * l + 40e-18 * 2 * (w + l) >= 100e-15
+    assert CAP_SCALE["bcs"] * CMIM_AREA * w * l + CMIM_EDGE * 2 * (w + l) >= 100e-15
 
 
 def test_store_switch_is_two_micron_long():

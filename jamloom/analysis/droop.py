@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, measure_file, open_time, post_script
+from jamloom.analysis.records import MeasurementError, measure_file, open_time, post_script, require
 
 CASES = 6
 
@@ -10,9 +10,7 @@ CASES = 6
 # MEASUREMENT
 
 def droop_mv(data, start=1e-6, stop=101e-6):
-    for name in ("time", "v(st)"):
-        if name not in data:
-            raise MeasurementError(f"no {name} column")
+    require(data, "time", "v(st)")
     pix = [name for name in data if name.startswith("v(pix")]
     if len(pix) != CASES:
         raise MeasurementError(f"{len(pix)} pix columns, {CASES} expected: {' '.join(pix) or 'none'}")

@@ -94,6 +94,12 @@ def falls(time, strobe):
     return times
 
 
+def require(data, *names):
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasurementError(f"no {' or '.join(missing)} column")
+
+
 def open_time(time, strobe):
     times = falls(time, strobe)
     if not times:

@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, falls, measure_file, post_script
+from jamloom.analysis.records import MeasurementError, falls, measure_file, post_script, require
 
 DIRECTIONS = ("up", "down")
 
@@ -14,9 +14,7 @@ SETTLE = 1e-6
 
 def lag_mv(data, settle=SETTLE):
     """Image lag: pix of a copy that held the opposite end, less pix of one that held the same level."""
-    for name in ("time", "v(st)"):
-        if name not in data:
-            raise MeasurementError(f"no {name} column")
+    require(data, "time", "v(st)")
     time = data["time"]
     strobes = falls(time, data["v(st)"])
     if len(strobes) < 2:
@@ -29,9 +27,7 @@ def lag_mv(data, settle=SETTLE):
     cases = {}
     for direction in DIRECTIONS:
         names = [f"v(pix_{direction}_lag)", f"v(pix_{direction}_ref)"]
-        missing = [name for name in names if name not in data]
-        if missing:
-            raise MeasurementError(f"no {' or '.join(missing)} column")
+        require(data, *names)
         lagging, reference = (numpy.interp(at, time, data[name]) for name in names)
         cases[direction] = 1e3 * abs(float(lagging - reference))
     return max(cases.values()), cases

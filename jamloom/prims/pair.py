@@ -4,7 +4,7 @@ from jamloom import kit
 from jamloom.prims import row
 
 DEVICES = ("A", "B")
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS = tuple(model for model in kit.PCELLS if model.endswith(("_nmos", "_pmos")))
 
 
 class PrimitiveError(ValueError):
