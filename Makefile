@@ -1,4 +1,3 @@
-export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
@@ -6,7 +5,7 @@ KLAYOUT ?= klayout
 CELLS := am2
 GDS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py)
+LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py jamloom/blocks/*.py)
 
 .PHONY: all venv test signoff check pending crossings kit clean
 
@@ -26,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # LAYOUTS
-build/gds/%.gds: schematics/%.spice jamloom/blocks/%.py $(LAYOUT_SOURCES) | kit
+build/gds/%.gds: schematics/%.spice $(LAYOUT_SOURCES) | kit
 	$(KLAYOUT) -zz -r jamloom/layout/build.py -rd cell=$* -rd out=$@
 
 # CHECKS

@@ -78,7 +78,7 @@ the follower output on pix, since neither device alone conducts over 1.05 to
 Layout
 ------
 
-``jamloom/blocks/am2.py`` reads the device list and every size from
+``jamloom/blocks/memory.py`` reads the device list and every size from
 ``schematics/am2.spice``. It places the devices in one row on a common
 baseline in the order of its placement description, with the vdd well
 (read PMOS, current source, enable) and the follower's own well tapped apart.

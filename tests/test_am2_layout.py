@@ -2,7 +2,7 @@ import pytest
 from simulate import CAP_SCALE, CMIM_AREA, CMIM_EDGE
 
 from jamloom import schematic
-from jamloom.blocks import am2
+from jamloom.blocks import memory as am2
 from jamloom.prims import row
 
 GOOD = (am2.SCHEMATIC).read_text()

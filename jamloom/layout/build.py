@@ -1,4 +1,4 @@
-# Run under `klayout -zz -r jamloom/layout/build.py -rd cell=NAME -rd out=PATH`, with KLAYOUT_PATH on the kit.
+# Run under `klayout -zz -r jamloom/layout/build.py -rd cell=NAME -rd out=PATH`; the kit is found from PDK_ROOT.
 import importlib
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-BLOCKS = {"am2": "jamloom.blocks.am2"}
+BLOCKS = {"am2": "jamloom.blocks.memory"}
 
 
 def main(cell, out):

@@ -1,3 +1,7 @@
+import importlib
+import sys
+from pathlib import Path
+
 import klayout.db as db
 
 from jamloom import kit
@@ -6,6 +10,26 @@ LIBRARY = "SG13_dev"
 
 # side of a lone via landing, for the 0.144 um2 area rule of Metal2 to Metal5
 PAD = 0.39
+
+
+def kit_library():
+    """The SG13_dev PCell library, registered from PDK_ROOT where KLayout's autorun has not done it."""
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+
+    # The kit's autorun macro only extends sys.path and imports the library module; we do the same.
+    python = kit.klayout_path() / "python"
+    if not (python / "sg13g2_pycell_lib").is_dir():
+        raise kit.KitError(f"the kit under PDK_ROOT has no PCell library at {python / 'sg13g2_pycell_lib'}")
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    importlib.import_module("sg13g2_pycell_lib")
+    library = db.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise kit.KitError(f"importing the kit's sg13g2_pycell_lib from PDK_ROOT registered no {LIBRARY} library")
+    return library
 
 
 def snap(value):
@@ -20,6 +44,7 @@ class Canvas:
 
     @classmethod
     def new(cls, name):
+        kit_library()
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
@@ -94,7 +119,7 @@ class Canvas:
     def kit_cell(self, name, params):
         cell = self.layout.create_cell(name, LIBRARY, {key: str(value) for key, value in params.items()})
         if cell is None:
-            raise RuntimeError(f"the kit's {LIBRARY} library gave no cell {name}; is KLAYOUT_PATH set to the kit?")
+            raise kit.KitError(f"the kit's {LIBRARY} library gave no cell {name}")
         return Placed(self.layout, cell, db.DCplxTrans())
 
     def put(self, placed, x=0.0, y=0.0, mirror=False):
@@ -103,6 +128,8 @@ class Canvas:
         return Placed(self.layout, placed.cell, trans)
 
     def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
 

@@ -15,7 +15,7 @@ mirrored about both axes, which is the block that is signed off whole.
 | a2u, pe, tile | multipliers, load, front end, tile | not built, see signoff/pending |
 
 The memory's schematic is `schematics/am2.spice`, written as a SPICE
-subcircuit. The layout generator `jamloom/blocks/am2.py` reads the device
+subcircuit. The layout generator `jamloom/blocks/memory.py` reads the device
 list and every size from it and places the devices from its own placement
 description, so schematic and layout cannot disagree on a size. Devices are
 the kit's SG13_dev PCells. Our code draws wires, vias, rings and labels, and
@@ -36,6 +36,19 @@ Both create the virtual environment `.venv` with the package and its
 dependencies first. `make check` runs the tests and the sign-off and then
 prints `signoff/pending`; `.ci/run` does the same on CI after installing the
 system packages it needs.
+
+## From Python
+
+The generators run from the package's own interpreter and under
+`klayout -zz -r` alike. Both find the kit's SG13_dev library from
+`$PDK_ROOT`, so KLAYOUT_PATH need not be set.
+
+    from jamloom import blocks, prims
+    prims.pair("sg13_hv_nmos", 2, 0.45, 4, "ABBA", 1, out="build/pair.gds")
+    blocks.am2(out="build/am2.gds")
+
+Without the kit under `$PDK_ROOT` every generator stops with one line naming
+PDK_ROOT and writes nothing.
 
 ## Tools
 
