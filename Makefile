@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py jamloom/blocks/*.py)
 
-.PHONY: all venv test signoff check pending crossings kit clean
+.PHONY: all venv test signoff check pending crossings study kit clean
 
 all: kit $(GDS)
 
@@ -39,6 +39,11 @@ signoff: venv all
 crossings: venv all
 	signoff sim benches/crossings/pe.toml droop --corner fast_hot --samples 40
 	signoff sim benches/crossings/pe.toml droop --corner slow_cold
+
+# Multiplier topology study, run outside CI; the figures go into doc/multiplier_study.rst.
+study: venv
+	$(PYTHON) -m jamloom.study --workers 2
+	$(PYTHON) -m jamloom.analysis.gain
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -28,22 +28,22 @@ Findings
      - a plain diode on the summing node leaves a 4 % residual at a +/- 18 % current swing, and a mis-sized diode does not move the window
      - serious
      - a load that is linear over a large current swing, sized by the study; rows swing and window4
-     - not built yet: the multiplier study and the A2U benches (``jamloom:study:topology``, ``pe:spec:swing``, ``pe:spec:window4``, ``jamloom:fault:diode_load``)
+     - the multiplier study (``make study``, ``doc/multiplier_study.rst``): the chosen A2U's load is a diode over a 0.3/6.5 um triode device, with swing 102.6 to 119.0 mV and window4 0.8 to 1.2 V over tt, fast, slow and the slow and cold crossing. The A2U rows are not in ``signoff/pe.toml`` yet (``pe:spec:swing``, ``pe:spec:window4``), and the diode_load fault is not planted (``jamloom:fault:diode_load``)
    * - DR3
      - triode devices at 0.12 uA of full-scale product current need 36 to 54 um lengths and break the area row
      - serious
      - 0.45 to 1 uA of full-scale product current, area estimate before layout
-     - not built yet: the study's area estimate and ``pe:spec:area``
+     - the study's area estimate: the chosen pair is 0.3/3 um at 472 to 1185 nA of full-scale product current, the A2U's 44 devices take 271 um2 of PCell boxes, and the PE comes to about 678 um2 with two memories before the front end. ``pe:spec:area`` stays pending until the PE is laid out
    * - DR4
      - a drain-level offset of 5 mV in the triode pair gives 19.1 dB, not 25 dB, on the two-tone row
      - serious
      - drain level within 1.5 mV of a replica of the pixel follower, active virtual ground
-     - not built yet: the two-tone measurement and its 5 mV unit case (``pe:spec:twotone``)
+     - the two-tone measurement reads 19.08 dB on the synthetic 5 mV record (``tests/test_spectrum.py``). In the study, attempt 3 holds the drains within 1.25 to 1.47 mV of the replica and reads 25.7 to 32.5 dB, while attempt 2 sat 4.0 to 8.7 mV off and read 15.5 to 24.8 dB. The row waits for the A2U benches in ``signoff/pe.toml`` (``pe:spec:twotone``)
    * - DR5
      - the triode core alone uses 2.3 to 6.2 % of full scale at the corners with short devices
      - major
      - the study gates each family on the core alone, then with real nodes, then as the A2U
-     - not built yet: the study (``jamloom:study:topology``)
+     - the study's core grids at tt, fast, slow and the slow and cold crossing: the 0.3/3 um pair with ideal nodes uses 1.20 to 1.66 % of full scale, so gate 1 misses by 0.16 % at the slow and cold crossing only. With real nodes (gate 2) the attenuator takes it to 3.2 to 4.6 %, and the window row misses (``pe:spec:window``)
    * - DR6
      - the column bus starts at the previous PE's value, so settling is longer than from rest
      - major
@@ -102,7 +102,7 @@ is built and meets it.
    * - 4
      - the 2 uA load cannot carry four full-scale products, and the study's third gate omits window4
      - ``benches/review/load_linearity.sp``, the plan's example load (0.3/0.9 um diode over 0.3/14 um in triode, drawn as two 0.3/7 um devices), tt and ss: at 2 uA the straight-line residual over +/- 1.76 uA is 3.55 % at tt and 3.95 % at ss, 85 C, 3.0 V; 4 uA gives 2.90 % at tt but leaves the triode region at ss. The conductance at 2 uA is 3.5 uS at tt and 2.3 uS at ss, under 4.4 uS. The plan's 139 mV at +/- 0.44 uA came out as 127 mV. The fit is computed in the probe's control script, which has no tests of its own. The case holds
-     - the study sizes the load for four full-scale products at every corner and gates window4 in its third step with the other A2U rows. Not built yet (``jamloom:review:load_headroom``)
+     - the study gates window4 in its third step with the other A2U rows (``make study``). The chosen load carries 6 uA of standing current under a 0.3/0.9 um diode over a 0.3/6.5 um triode device, and four products give 410 mV at tt. window4 reads 1.2 V at tt and at the slow and cold crossing, and 1.0 V at slow and 0.8 V at fast, so the case stays open with those figures (``jamloom:review:load_headroom``, ``pe:spec:window4``)
    * - 5
      - a tile that stores nothing reads a flat line with zero residual and passes the pattern row, as do levels read back in reversed order
      - nothing to simulate: the tile and the pattern measurement do not exist. The case holds for a residual-only measurement

@@ -76,3 +76,60 @@ def read(path, name):
                 raise SchematicError(f"{path}: {words[0]} uses {model}, which is not a kit device")
             devices[words[0].lower()] = Device(words[0].lower(), nodes, model, params)
     raise SchematicError(f"{path} holds no complete subcircuit {name}")
+
+
+# FLAT DEVICE LIST
+def subcircuits(path):
+    """Every subcircuit of a file as its ports and raw instance lines."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SchematicError(f"cannot read {path}: {error}") from None
+    found, current = {}, None
+    for line in _lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise SchematicError(f"{path}: a .subckt line inside {current[0]} or without a name")
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise SchematicError(f"{path}: .ends without .subckt")
+            found[current[0]] = current
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    if current is not None:
+        raise SchematicError(f"{path}: subcircuit {current[0]} has no .ends")
+    return found
+
+
+def flatten(path, name):
+    """Kit devices of a subcircuit with every level of subcircuit below it expanded."""
+    found = subcircuits(path)
+    if name not in found:
+        raise SchematicError(f"{path} holds no subcircuit {name}")
+    devices = []
+
+    def expand(cell, prefix, depth):
+        if depth > 10:
+            raise SchematicError(f"{path}: subcircuits nest deeper than 10 levels at {prefix}")
+        for words in found[cell][2]:
+            if words[0][0].lower() != "x":
+                raise SchematicError(f"{path}: {words[0]} in {cell} is not a kit device or subcircuit instance")
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if not nodes:
+                raise SchematicError(f"{path}: {words[0]} in {cell} has no model")
+            model = nodes.pop()
+            instance = prefix + words[0].lower()
+            if model in kit.PCELLS:
+                devices.append(Device(instance, nodes, model, params))
+            elif model in found:
+                expand(model, instance + ".", depth + 1)
+            else:
+                raise SchematicError(f"{path}: {words[0]} in {cell} uses {model}, neither a kit device nor a subcircuit here")
+
+    expand(name, "", 0)
+    return devices

@@ -11,7 +11,7 @@ class MeasurementError(Exception):
 
 
 # READING
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -28,8 +28,8 @@ def read_wrdata(path):
     names = rows[0][1]
     if is_number(names[0]):
         raise MeasurementError(f"{path}: no header line of names; set wr_vecnames before wrdata")
-    if "time" not in names:
-        raise MeasurementError(f"{path}: no time column in the header")
+    if scale not in names:
+        raise MeasurementError(f"{path}: no {scale} column in the header")
     if len(set(names)) != len(names):
         raise MeasurementError(f"{path}: repeated column names; set wr_singlescale before wrdata")
 
@@ -52,12 +52,14 @@ def read_wrdata(path):
         raise MeasurementError(f"{path}: {len(values)} rows of data, at least 2 needed")
 
     # Time order
+    # A nested DC sweep repeats its inner scale, so only a time scale must increase.
     table = numpy.array(values)
-    time = table[:, names.index("time")]
-    backward = numpy.flatnonzero(numpy.diff(time) <= 0)
-    if backward.size:
-        number = rows[backward[0] + 2][0]
-        raise MeasurementError(f"{path}: line {number}: time does not increase")
+    if scale == "time":
+        time = table[:, names.index("time")]
+        backward = numpy.flatnonzero(numpy.diff(time) <= 0)
+        if backward.size:
+            number = rows[backward[0] + 2][0]
+            raise MeasurementError(f"{path}: line {number}: time does not increase")
 
     return {name: table[:, column] for column, name in enumerate(names)}
 

@@ -1,0 +1,130 @@
+import argparse
+import os
+import sys
+
+import numpy
+
+from jamloom.analysis.records import MeasurementError, measure_file, require
+
+SHARE = 0.01
+SETTLED = 2e-6
+RECORD = 5e-6
+
+# The bench writes low and high with let, the same on every row, so we allow only 1 uV of spread.
+STEADY = 1e-6
+
+
+# EDGES
+
+def close_time(time, col):
+    """Time at which col rises through half of its final level, interpolated between samples."""
+    time = numpy.asarray(time, dtype=float)
+    col = numpy.asarray(col, dtype=float)
+    level = col[-1]
+    if not (level > 0 and level >= 0.5 * col.max()):
+        raise MeasurementError(f"col ends at {level:.6g} V, not high, so the switch never closes")
+    half = 0.5 * level
+    if not col[0] < half:
+        raise MeasurementError(f"col starts at {col[0]:.6g} V, not below half of its final {level:.6g} V")
+
+    # One rise through half
+    # A second rise means the bus was driven before the step we measure, so we refuse it.
+    high = col >= half
+    rises = numpy.flatnonzero(~high[:-1] & high[1:])
+    if len(rises) != 1:
+        raise MeasurementError(f"col rises through {half:.6g} V {len(rises)} times, once expected")
+    before = rises[0]
+    after = before + 1
+    fraction = (half - col[before]) / (col[after] - col[before])
+    return float(time[before] + fraction * (time[after] - time[before]))
+
+
+def output_range(low, high):
+    for name, values in (("low", low), ("high", high)):
+        if values.max() - values.min() > STEADY:
+            raise MeasurementError(
+                f"{name} runs from {values.min():.6g} V to {values.max():.6g} V, not constant over the record")
+    if not high[0] > low[0]:
+        raise MeasurementError(f"high {high[0]:.6g} V is not above low {low[0]:.6g} V")
+    return float(low[0]), float(high[0])
+
+
+# FIGURE
+
+def settle_us(time, col, out, low, high):
+    time, col, out, low, high = (numpy.asarray(values, dtype=float) for values in (time, col, out, low, high))
+    if not (time.shape == col.shape == out.shape == low.shape == high.shape) or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time, col, out, low and high differ in length or hold fewer than 2 samples")
+    if not numpy.isfinite(numpy.stack([time, col, out, low, high])).all():
+        raise MeasurementError("time, col, out, low and high are not finite at every sample")
+    if not (numpy.diff(time) > 0).all():
+        raise MeasurementError("time does not increase")
+
+    closed = close_time(time, col)
+    bottom, top = output_range(low, high)
+    band = SHARE * (top - bottom)
+    final = float(out[-1])
+    start = float(numpy.interp(closed, time, out))
+
+    # Last exit from the band
+    # The bus sits outside the band before col closes, so a crossing before closing counts as zero.
+    outside = numpy.flatnonzero(abs(out - final) > band)
+    settled = closed
+    if outside.size:
+        before = outside[-1]
+        after = before + 1
+        edge = final + numpy.sign(out[before] - final) * band
+        fraction = (out[before] - edge) / (out[before] - out[after])
+        settled = max(closed, float(time[before] + fraction * (time[after] - time[before])))
+
+    # Record long enough
+    needed = max(settled + SETTLED, closed + RECORD)
+    if time[-1] < needed:
+        raise MeasurementError(
+            f"the record ends at {time[-1] * 1e6:.6g} us, before {needed * 1e6:.6g} us "
+            f"(col closes at {closed * 1e6:.6g} us and out settles at {settled * 1e6:.6g} us), "
+            f"so the last value is not yet final")
+
+    return {
+        "settle_us": 1e6 * (settled - closed),
+        "final_v": final,
+        "start_v": start,
+        "band_mv": 1e3 * band,
+    }
+
+
+def measure(data):
+    require(data, "time", "col", "out", "low", "high")
+    return settle_us(data["time"], data["col"], data["out"], data["low"], data["high"])
+
+
+def measure_record(path):
+    return measure_file(path, measure)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m jamloom.analysis.settle",
+        description="Settling time of the column bus to 1 % of the A2U output range after col closes.")
+    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/settle.txt if omitted")
+    arguments = parser.parse_args(argv)
+    try:
+        path = arguments.file
+        if path is None:
+            folder = os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
+            path = os.path.join(folder, "settle.txt")
+        figures = measure_record(path)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,7 +12,8 @@ mirrored about both axes, which is the block that is signed off whole.
 | cell | what it is | state |
 | --- | --- | --- |
 | am2 | analog memory: 2 um store switch, hold capacitor on cap_cmim, PMOS read follower in its own well with a gated current source, transmission-gate read switch onto pix | drawn, DRC, LVS and extraction clean, droop met at tt, slow and fast |
-| a2u, pe, tile | multipliers, load, front end, tile | not built, see signoff/pending |
+| a2u | four triode-pair multipliers on two regulated summing nodes, a mirror and a linear load, chosen by the multiplier study | schematic only (`schematics/a2u.spice`); window and window4 short of 1.2 V on the schematic, see `doc/multiplier_study.rst` |
+| pe, tile | front end, the PE and its tile | not built, see signoff/pending |
 
 The memory's schematic is `schematics/am2.spice`, written as a SPICE
 subcircuit. The layout generator `jamloom/blocks/memory.py` reads the device
@@ -36,6 +37,16 @@ Both create the virtual environment `.venv` with the package and its
 dependencies first. `make check` runs the tests and the sign-off and then
 prints `signoff/pending`; `.ci/run` does the same on CI after installing the
 system packages it needs.
+
+## The multiplier study
+
+`make study` runs the topology study outside CI: the three recorded attempts
+of `tests/cases/study/attempts.toml` through the study's gates at tt, fast,
+slow and the slow and cold crossing, then the hand analysis of the gain. It
+took 44 s pinned to two cores. The benches are in `benches/study/`, the
+measurements (window grid and fit, two-tone spectrum, settling, device
+parameters, gain) in `jamloom/analysis/`, and the results in
+`doc/multiplier_study.rst`.
 
 ## From Python
 
