@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
+from jamloom.analysis import devices
+
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # cmim edge capacitance of the kit's model, F per um of perimeter
 CMIM_EDGE = 40e-18
@@ -30,13 +28,7 @@ def header(point):
 
 
 def ngspice(folder, deck):
-    shutil.copy(MODELS / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=300)
-    assert done.returncode == 0 and "Error" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    return devices.run(folder, deck, name="run.sp")
 
 
 def value(text, name):

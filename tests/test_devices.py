@@ -201,11 +201,11 @@ def test_size_range_of_the_kit(device, name):
 
 
 def test_corners_of_the_limits():
-    assert devices.corner_point("tt") == {"name": "tt", "process": "tt", "temp": 27.0}
-    assert devices.corner_point("slow") == {"name": "slow", "process": "ss", "temp": 85.0}
-    assert devices.corner_point("fast") == {"name": "fast", "process": "ff", "temp": -40.0}
+    assert devices.corner_point("tt") == {"name": "tt", "process": "tt", "temp": 27.0, "vdd": 3.3}
+    assert devices.corner_point("slow") == {"name": "slow", "process": "ss", "temp": 85.0, "vdd": 3.0}
+    assert devices.corner_point("fast") == {"name": "fast", "process": "ff", "temp": -40.0, "vdd": 3.6}
     assert devices.corner_point({"process": "ss", "temp": -40}) == {"name": "ss_-40c", "process": "ss",
-                                                                     "temp": -40.0}
+                                                                     "temp": -40.0, "vdd": None}
 
 
 @pytest.mark.parametrize("corner, message", [

@@ -13,7 +13,7 @@ import numpy
 from scipy.optimize import curve_fit
 
 from jamloom import kit
-from jamloom.analysis.records import MeasurementError
+from jamloom.analysis.records import MeasurementError, read_wrdata
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "pe.limits.toml"
 
@@ -133,7 +133,7 @@ def corner_point(corner):
     if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
         raise DeviceError(f"corner temperature {temp!r} is not a number")
     name = point.get("name", f"{process}_{temp:g}c")
-    return {"name": name, "process": process, "temp": float(temp)}
+    return {"name": name, "process": process, "temp": float(temp), "vdd": point.get("vdd")}
 
 
 def check(device, w, l, corner, vsb=VSB):
@@ -242,40 +242,17 @@ def telling_line(output):
 def read_sweep(path, polarity, vds, vsb):
     """Signed Vgs and drain current of one sweep record, checked against the bias magnitudes that wrote it."""
     try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DeviceError(f"{path}: cannot read: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise DeviceError(f"{path}: not a text file") from None
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not rows:
-        raise DeviceError(f"{path}: empty record")
-
-    # Header of names
-    names = rows[0][1]
-    missing = [name for name in ("vgs", "vds", "vsb", "id") if name not in names]
+        columns = read_wrdata(path, scale="v-sweep")
+    except MeasurementError as error:
+        raise DeviceError(str(error)) from None
+    missing = [name for name in ("vgs", "vds", "vsb", "id") if name not in columns]
     if missing:
         raise DeviceError(f"{path}: no {' or '.join(missing)} column")
 
-    # Rows of numbers
-    table = []
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise DeviceError(f"{path}: line {number} has {len(fields)} fields, the header {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DeviceError(f"{path}: line {number} holds a field that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DeviceError(f"{path}: line {number} holds a value that is not finite")
-        table.append(values)
-    columns = {name: numpy.array([row[index] for row in table]) for index, name in enumerate(names)}
-
     # Biases of the sweep
     steps = round(GATE_STOP / GATE_STEP) + 1
-    if len(table) != steps:
-        raise DeviceError(f"{path}: {len(table)} rows, the gate sweep has {steps}")
+    if len(columns["vgs"]) != steps:
+        raise DeviceError(f"{path}: {len(columns['vgs'])} rows, the gate sweep has {steps}")
     expected = {"vgs": polarity * GATE_STEP * numpy.arange(steps), "vds": polarity * vds, "vsb": polarity * vsb}
     for name, values in expected.items():
         worst = float(numpy.max(numpy.abs(columns[name] - values)))

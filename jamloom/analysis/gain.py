@@ -134,7 +134,9 @@ def load_conductance(diode, degenerate, current, vdd):
 def hand(corner="tt", folder=None, path=SCHEMATIC):
     """Gain M of the A2U by hand from square-law figures of the kit models at a corner."""
     point = devices.corner_point(corner)
-    vdd = point.get("vdd", 3.3) if isinstance(corner, dict) else _corner_vdd(corner)
+    vdd = point["vdd"]
+    if vdd is None:
+        raise GainError(f"corner {point['name']} gives no supply")
     roles = sizes(path)
     with tempfile.TemporaryDirectory() as scratch:
         base = Path(folder or scratch)
@@ -166,13 +168,6 @@ def equation2(k_ratio, vth_n, vth_p):
     if vth_n <= 0 or vth_p <= 0:
         raise GainError(f"thresholds {vth_n:g} V and {vth_p:g} V must be magnitudes above zero")
     return (k_ratio - 1) / (2 * vth_n + vth_p)
-
-
-def _corner_vdd(name):
-    import tomllib
-
-    tables = tomllib.loads(devices.LIMITS.read_text())["corner"]
-    return next(table["vdd"] for table in tables if table["name"] == name)
 
 
 # COMMAND LINE

@@ -118,8 +118,8 @@ def measure_file(path, measure):
 
 
 # COMMAND LINE
-def post_script(argv, module, record, description, measure, figure):
-    """A bench's post script: measure the record of one run and print each case, then the figure."""
+def command(argv, module, record, description, measure):
+    """A bench's post script: measure the record of one run and print each figure as name = value."""
     parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
     parser.add_argument("file", nargs="?", help=f"wrdata record, $SIGNOFF_DIR/{record} if omitted")
     arguments = parser.parse_args(argv)
@@ -130,11 +130,19 @@ def post_script(argv, module, record, description, measure, figure):
             if not folder:
                 raise MeasurementError("no file given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, record)
-        worst, cases = measure_file(path, measure)
+        figures = measure(path)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for case, value in cases.items():
-        print("%s_%s_mv = %.6g" % (figure, case, value))
-    print("%s_mv = %.6g" % (figure, worst))
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
     return 0
+
+
+def post_script(argv, module, record, description, measure, figure):
+    """A post script whose measure gives the worst case and every case in mV."""
+    def named(path):
+        worst, cases = measure_file(path, measure)
+        return {f"{figure}_{case}_mv": value for case, value in cases.items()} | {f"{figure}_mv": worst}
+
+    return command(argv, module, record, description, named)

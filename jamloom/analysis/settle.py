@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, measure_file, require
+from jamloom.analysis.records import MeasurementError, command, measure_file, require
 
 SHARE = 0.01
 SETTLED = 2e-6
@@ -105,25 +103,8 @@ def measure_record(path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m jamloom.analysis.settle",
-        description="Settling time of the column bus to 1 % of the A2U output range after col closes.")
-    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/settle.txt if omitted")
-    arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "settle.txt")
-        figures = measure_record(path)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command(argv, "jamloom.analysis.settle", "settle.txt",
+                   "Settling time of the column bus to 1 % of the A2U output range after col closes.", measure_record)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
-import argparse
 import math
-import os
 import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, measure_file
+from jamloom.analysis.records import MeasurementError, command, measure_file
 
 START = 100e-6
 LENGTH = 400e-6
@@ -116,25 +114,8 @@ def measure_record(path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m jamloom.analysis.spectrum",
-        description="Two-tone spur figure of the A2U, smaller product line over the largest other line.")
-    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/twotone.txt if omitted")
-    arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "twotone.txt")
-        figures = measure_record(path)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command(argv, "jamloom.analysis.spectrum", "twotone.txt",
+                   "Two-tone spur figure of the A2U, smaller product line over the largest other line.", measure_record)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
-import argparse
-import os
 import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, read_wrdata, require
+from jamloom.analysis.records import MeasurementError, command, read_wrdata, require
 
 STEP = 0.05
 EDGE = 0.8
@@ -152,25 +150,8 @@ def measure_record(path):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m jamloom.analysis.window",
-        description="Window, full scale and fit of the A2U product from a DC grid of x and y.")
-    parser.add_argument("file", nargs="?", help="wrdata record, $SIGNOFF_DIR/window.txt if omitted")
-    arguments = parser.parse_args(argv)
-    try:
-        path = arguments.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasurementError("no file given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "window.txt")
-        figures = measure_record(path)
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command(argv, "jamloom.analysis.window", "window.txt",
+                   "Window, full scale and fit of the A2U product from a DC grid of x and y.", measure_record)
 
 
 if __name__ == "__main__":
