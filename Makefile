@@ -4,12 +4,15 @@ KLAYOUT ?= klayout
 
 CELLS := am2
 GDS := $(CELLS:%=build/gds/%.gds)
+PRIMS := pair_abba mirror_112 caparray_4 ring_pair
+PRIM_GDS := $(PRIMS:%=build/prims/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/layout/*.py jamloom/blocks/*.py)
+LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/prims/templates/*.j2 jamloom/layout/*.py jamloom/blocks/*.py)
+JAMLOOM := $(PYTHON) -m jamloom.cli
 
-.PHONY: all venv test signoff check pending crossings study kit clean
+.PHONY: all venv prims test signoff layout-checks check pending crossings study kit clean
 
-all: kit $(GDS)
+all: kit $(GDS) prims
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -28,12 +31,37 @@ $(VENV)/.installed: pyproject.toml
 build/gds/%.gds: schematics/%.spice $(LAYOUT_SOURCES) | kit
 	$(KLAYOUT) -zz -r jamloom/layout/build.py -rd cell=$* -rd out=$@
 
+# PRIMITIVES
+# Each signed-off primitive is made by its command, which writes the GDS and its netlist together.
+# The parameters live in these recipes, so the Makefile is a prerequisite.
+prims: $(PRIM_GDS)
+
+build/prims/pair_abba.gds: $(LAYOUT_SOURCES) Makefile | kit venv
+	$(JAMLOOM) pair --dev sg13_hv_nmos --w 2 --l 0.45 --nf 4 --pattern ABBA --dummies 1 -o $@
+
+build/prims/mirror_112.gds: $(LAYOUT_SOURCES) Makefile | kit venv
+	$(JAMLOOM) mirror --dev sg13_hv_pmos --ratio 1:1:2 --centroid -o $@
+
+build/prims/caparray_4.gds: $(LAYOUT_SOURCES) Makefile | kit venv
+	$(JAMLOOM) caparray --dev cap_cmim --units 4 --centroid --shield -o $@
+
+build/prims/ring_pair.gds: build/prims/pair_abba.gds $(LAYOUT_SOURCES) Makefile | kit venv
+	$(JAMLOOM) ring --kind ptap --around build/prims/pair_abba.gds -o $@
+
 # CHECKS
 test: venv kit
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Rings, shields and centroids, which extraction does not see; each table lives beside its placement code.
+layout-checks: venv all
+	@status=0; \
+	$(PYTHON) -m jamloom.checks.shields --table jamloom/prims/layout.toml $(PRIM_GDS) || status=1; \
+	$(PYTHON) -m jamloom.checks.shields --table jamloom/blocks/layout.toml $(GDS) || status=1; \
+	$(PYTHON) -m jamloom.checks.centroid --table jamloom/prims/layout.toml $(PRIM_GDS) || status=1; \
+	exit $$status
 
 # Crossings of the operating range, run outside CI; the figures go into doc/am2.rst.
 crossings: venv all
@@ -51,6 +79,7 @@ pending:
 check: venv all
 	@status=0; $(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory layout-checks || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -58,7 +58,7 @@ Findings
      - a dropped ring call takes its promise with it, and a refused unbalanced pattern crashes the build instead of failing the check
      - major
      - a committed table of required rings and shields; the unbalanced option of the pair generator, so the broken pattern is drawn and then fails the check
-     - partly built: ``prims.pair`` refuses an off-centroid pattern unless asked for an unbalanced placement (``tests/test_prims.py``). The shields and centroid checks and both faults are not built yet (``jamloom:check:*``, ``jamloom:fault:no_ring``, ``jamloom:fault:broken_centroid``)
+     - built. The rings, planes and matched groups of each cell stand in ``jamloom/prims/layout.toml`` and ``jamloom/blocks/layout.toml``, apart from the GDS. ``tests/test_checks.py`` holds the three shields cases (a ring_pair drawn with no ring call, a gap cut through one bar, a table without the ring_pair entry) and the AABB and BBAA pairs drawn with the unbalanced option, which fail the centroid check. In ``signoff run signoff/prims.toml`` the faults no_ring and broken_centroid each build and then fail ``make layout-checks``
    * - DR9
      - V_h1 needs nine pixels, so a 2x2 tile with ideal edge inputs reads 5.6 % on a uniform patch
      - major

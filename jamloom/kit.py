@@ -86,6 +86,7 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "Vmim": (129, 0),
 }
 
 # pin and text purposes of the metals

@@ -50,6 +50,29 @@ class Canvas:
         layout.technology_name = "sg13g2"
         return cls(layout, layout.create_cell(name))
 
+    @classmethod
+    def read(cls, path, name):
+        """A new top cell name holding the single top cell of a GDS file."""
+        kit_library()
+        layout = db.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise kit.KitError(f"{path}: not a readable GDS file: {str(error).splitlines()[0]}") from None
+        tops = layout.top_cells()
+        if not tops:
+            raise kit.KitError(f"{path}: the file holds no cell")
+        if len(tops) > 1:
+            raise kit.KitError(f"{path}: {len(tops)} top cells ({', '.join(top.name for top in tops)}); one is needed")
+        if layout.cell(name) is not None:
+            raise kit.KitError(f"{path}: already holds a cell named {name}")
+        # The inner cell is flattened by one level so that its port labels sit in the new top cell.
+        inner = tops[0]
+        cell = layout.create_cell(name)
+        cell.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+        cell.flatten(1, True)
+        return cls(layout, cell)
+
     def layer(self, name, purpose=None):
         number, datatype = kit.LAYERS[name]
         return self.layout.layer(number, datatype if purpose is None else purpose)

@@ -16,18 +16,26 @@ def centroid(pattern, letter):
     return Fraction(sum(places), len(places))
 
 
-def check(dev, w, l, nf, pattern, dummies, unbalanced=False):
-    if dev not in MOS:
-        raise PrimitiveError(f"unknown device {dev!r}; a pair is drawn of {' or '.join(MOS)}")
+def check_size(dev, w, l, devices=MOS):
+    if dev not in devices:
+        raise PrimitiveError(f"unknown device {dev!r}; this primitive is drawn of {' or '.join(devices)}")
     span = kit.limits(dev)
     for key, value in (("w", w), ("l", l)):
         low, high = span[key]
-        if not isinstance(value, (int, float)) or not low - 1e-9 <= value <= high + 1e-9:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not low - 1e-9 <= value <= high + 1e-9:
             raise PrimitiveError(f"{key} = {value} um of {dev} lies outside the kit's {low} to {high} um")
-    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 2:
-        raise PrimitiveError(f"nf = {nf!r}: a pair needs at least two fingers")
+
+
+def check_dummies(dummies):
     if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
         raise PrimitiveError(f"dummies = {dummies!r}: give a whole number of dummy fingers for each end")
+
+
+def check(dev, w, l, nf, pattern, dummies, unbalanced=False):
+    check_size(dev, w, l)
+    if not isinstance(nf, int) or isinstance(nf, bool) or nf < 2:
+        raise PrimitiveError(f"nf = {nf!r}: a pair needs at least two fingers")
+    check_dummies(dummies)
     if not isinstance(pattern, str) or not pattern:
         raise PrimitiveError("the pattern is empty")
     strangers = sorted(set(pattern) - set(DEVICES))
@@ -48,7 +56,7 @@ def check(dev, w, l, nf, pattern, dummies, unbalanced=False):
 
 
 def slots(dev, w, l, pattern, dummies):
-    bulk = "vss" if dev == "sg13_hv_nmos" else "vdd"
+    bulk = bulk_net(dev)
     dummy = row.Finger(dev, w, l, bulk, bulk, bulk, "dummy")
     fingers = []
     for index, letter in enumerate(pattern):
@@ -56,21 +64,28 @@ def slots(dev, w, l, pattern, dummies):
         left, right = (drain, "s") if index % 2 == 0 else ("s", drain)
         fingers.append(row.Finger(dev, w, l, left, gate, right, letter))
     placed = [dummy] * dummies + fingers + [dummy] * dummies
-    if dev == "sg13_hv_pmos":
-        placed.append(row.Tap("ntap", bulk))
+    placed.append(row.Tap(bulk_tap(dev), bulk))
     return placed
 
 
-def pair(dev, w, l, nf, pattern, dummies, canvas=None, out=None, unbalanced=False):
+def bulk_tap(dev):
+    return "ntap" if dev == "sg13_hv_pmos" else "ptap"
+
+
+def bulk_net(dev):
+    return "vdd" if dev == "sg13_hv_pmos" else "vss"
+
+
+def pair(dev, w, l, nf, pattern, dummies, canvas=None, out=None, unbalanced=False, name="pair"):
     """Two matched devices with their fingers in pattern order; checks everything before it draws."""
     check(dev, w, l, nf, pattern, dummies, unbalanced)
     from jamloom.layout.draw import Canvas
 
-    canvas = canvas or Canvas.new("pair")
+    canvas = canvas or Canvas.new(name)
     terminals, _ = row.place(canvas, slots(dev, w, l, pattern, dummies))
     top = max(top for _, _, top in terminals) + row.CHANNEL_CLEARANCE
-    ports = ["da", "db", "ga", "gb", "s", "vss" if dev == "sg13_hv_nmos" else "vdd"]
-    tracks, _ = row.channel(canvas, terminals, top, ports=ports if dummies else ports[:-1])
+    ports = ["da", "db", "ga", "gb", "s", bulk_net(dev)]
+    tracks, _ = row.channel(canvas, terminals, top, ports=ports)
     if out is not None:
         canvas.write(out)
     return canvas, tracks

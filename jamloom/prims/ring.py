@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 from jamloom import kit
 
@@ -60,3 +61,56 @@ def guard_ring(cell, kind, net=None, around=None, margin=MARGIN, width=WIDTH):
     for x1, x2 in ((outer[0], inner[0]), (inner[2], outer[2])):
         cell.box("Metal1", x1 + inset, outer[1] + inset, x2 - inset, outer[3] - inset)
     return Ring(kind, net, outer, inner, width)
+
+
+def tie(cell, ring, layer="Metal2"):
+    """Join the ring to the cell's own track of the ring's net, on whichever side the track reaches freely.
+
+    Returns the side used, or None where the cell labels no track of the net, so that the ring's own label
+    makes the net a port. A labelled track that other wiring blocks both ways is an error, since the two
+    pieces of one net would then meet only through the substrate.
+    """
+    import klayout.db as db
+
+    from jamloom.prims.row import track_width
+
+    layout = cell.layout
+    number, datatype = kit.LAYERS[layer]
+    metal = db.Region(cell.cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
+    texts = db.Texts(cell.cell.begin_shapes_rec(layout.layer(number, kit.TEXT_PURPOSE)))
+    width = track_width(cell.rules)
+    for text in texts.each():
+        if text.string != ring.net:
+            continue
+        point = text.position()
+        track = next((polygon for polygon in metal.each() if polygon.inside(point)), None)
+        if track is None:
+            continue
+        others = metal - db.Region(track)
+        box = track.bbox().to_dtype(layout.dbu)
+        y = point.to_dtype(layout.dbu).y
+        for side, start in (("right", box.right), ("left", box.left)):
+            end = ring.bar_centre(side)
+            strip = db.DBox(min(start, end), y - width / 2, max(start, end), y + width / 2)
+            reach = db.Region(strip.to_itype(layout.dbu)).sized(int(cell.rules["mx_space"] / layout.dbu))
+            if (reach & others).is_empty():
+                cell.hwire(layer, start, end, y, width)
+                cell.via(1, end, y, lower="y", upper="x")
+                return side
+        raise RingError(f"the {ring.net} track of {cell.cell.name} cannot reach the ring on either side")
+    return None
+
+
+def ring_canvas(path, kind, net=None, name=None):
+    """A canvas whose new top cell holds the single top cell of a GDS file inside a tap ring tied to its net."""
+    from jamloom.layout.draw import Canvas
+
+    check_kind(kind)
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"{path}: no such GDS file to ring")
+    canvas = Canvas.read(path, name or f"{path.stem}_ring")
+    ring = guard_ring(canvas, kind, net)
+    tie(canvas, ring)
+    canvas.label("Metal1", ring.net, (ring.outer[0] + ring.outer[2]) / 2, ring.bar_centre("bottom"))
+    return canvas, ring

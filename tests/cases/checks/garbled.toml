@@ -1,0 +1,4 @@
+[pair_abba
+rings = []
+planes = []
+matched = [["da", "db"]]

@@ -1,0 +1,3 @@
+[pair_abba]
+rings = []
+planes = []

@@ -1,0 +1,4 @@
+[ring_pair]
+rings = [{kind = "nwell", net = "vss"}]
+planes = []
+matched = [["da", "db"]]

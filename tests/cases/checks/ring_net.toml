@@ -1,0 +1,4 @@
+[ring_pair]
+rings = [{kind = "ptap"}]
+planes = []
+matched = [["da", "db"]]

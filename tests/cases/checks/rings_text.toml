@@ -1,0 +1,4 @@
+[pair_abba]
+rings = "ptap"
+planes = []
+matched = [["da", "db"]]

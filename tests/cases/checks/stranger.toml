@@ -1,0 +1,5 @@
+[pair_abba]
+rings = []
+planes = []
+matched = [["da", "db"]]
+shield = true

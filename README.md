@@ -11,6 +11,7 @@ mirrored about both axes, which is the block that is signed off whole.
 
 | cell | what it is | state |
 | --- | --- | --- |
+| pair_abba, mirror_112, caparray_4, ring_pair | the matched primitives, each made by its command | drawn, DRC, LVS and extraction clean, every row of `signoff/prims.toml` met at tt, slow and fast, see `doc/prims.rst` |
 | am2 | analog memory: 2 um store switch, hold capacitor on cap_cmim, PMOS read follower in its own well with a gated current source, transmission-gate read switch onto pix | drawn, DRC, LVS and extraction clean, droop met at tt, slow and fast |
 | a2u | four triode-pair multipliers on two regulated summing nodes, a mirror and a linear load, chosen by the multiplier study | schematic only (`schematics/a2u.spice`); window and window4 short of 1.2 V on the schematic, see `doc/multiplier_study.rst` |
 | pe, tile | front end, the PE and its tile | not built, see signoff/pending |
@@ -34,9 +35,36 @@ On a fresh machine with the tools below, from the project's root:
     make test        # the Python tests
 
 Both create the virtual environment `.venv` with the package and its
-dependencies first. `make check` runs the tests and the sign-off and then
-prints `signoff/pending`; `.ci/run` does the same on CI after installing the
-system packages it needs.
+dependencies first. `make check` runs the tests, the sign-off and our own
+layout checks and then prints `signoff/pending`; `.ci/run` does the same on
+CI after installing the system packages it needs.
+
+## Primitives
+
+After `make venv` the command `jamloom` is in `.venv/bin`. Each primitive
+command writes a GDS and its SPICE netlist into `build/` unless `-o` names the
+GDS file, and prints what it wrote.
+
+    jamloom pair --dev sg13_hv_nmos --w 2 --l 0.45 --nf 4 --pattern ABBA --dummies 1 -o build/pair.gds
+    jamloom mirror --dev sg13_hv_pmos --ratio 1:1:2 --centroid
+    jamloom caparray --dev cap_cmim --units 4 --centroid --shield
+    jamloom ring --kind ptap --around build/pair.gds
+
+Bad input ends in one line and exit code 2, and writes no file. `make prims`
+builds the four signed-off cells into `build/prims/`, and
+`make layout-checks` runs the shields and centroid checks on them and on
+am2. The primitives, their figures and the checks are described in
+`doc/prims.rst`.
+
+Generation time, median of five runs of `benches/speed.py` pinned to one
+core, interpreter start and kit library load included:
+
+| command | median |
+| --- | --- |
+| jamloom pair | 0.73 s |
+| jamloom mirror | 0.76 s |
+| jamloom caparray | 0.85 s |
+| jamloom ring | 0.83 s |
 
 ## The multiplier study
 
