@@ -63,10 +63,14 @@ layout-checks: venv all
 	$(PYTHON) -m jamloom.checks.centroid --table jamloom/prims/layout.toml $(PRIM_GDS) || status=1; \
 	exit $$status
 
-# Crossings of the operating range, run outside CI; the figures go into doc/am2.rst.
+# Crossings of the operating range, run outside CI with each block's shortest bench.
+# The figures go into doc/am2.rst, doc/multiplier_study.rst and doc/frontend.rst.
+# A missed row must not stop the other runs, so each line's status is ignored; read the printed rows.
 crossings: venv all
-	signoff sim benches/crossings/pe.toml droop --corner fast_hot --samples 40
-	signoff sim benches/crossings/pe.toml droop --corner slow_cold
+	-signoff sim benches/crossings/pe.toml droop --corner fast_hot --samples 40
+	-signoff sim benches/crossings/pe.toml droop --corner slow_cold,slow_bcs,fast_wcs
+	-signoff sim benches/crossings/pe.toml window --corner slow_cold,fast_hot,slow_bcs,fast_wcs --schematic
+	-signoff sim benches/crossings/pe.toml frontend --corner slow_cold,fast_hot,slow_bcs,fast_wcs --schematic
 
 # Multiplier topology study, run outside CI; the figures go into doc/multiplier_study.rst.
 study: venv

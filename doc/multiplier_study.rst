@@ -70,8 +70,10 @@ window grid and fit at tt, fast, slow and the slow and cold crossing (ss,
   mirror, at most 2.5 %. Here the output node is held by an ideal source at the
   load's quiescent level, so the figure is the current's error.
 - Gate 3 is the whole A2U against the window, window4, swing, twotone and
-  settle rows. The bus is precharged to the far end of the four-multiplier
-  output range for settle.
+  settle rows. The settle bench finds the four-multiplier output range
+  itself, from four more A2Us held at the corners of the fit square. A
+  previous PE of the column then drives the bus to the far end before the
+  unit's col closes. Both directions run, and the worse is reported.
 
 .. list-table:: Attempts
    :header-rows: 1
@@ -178,9 +180,9 @@ The A2U, attempt 3
      - +2.6 / +0.7 / +7.5 dB
    * - settle
      - tt / fast / slow
-     - 0.66 / 0.42 / 1.11 us
+     - 0.66 / 0.43 / 1.11 us
      - at most 2 us
-     - 1.34 / 1.58 / 0.89 us
+     - 1.34 / 1.57 / 0.89 us
    * - iq (stretch)
      - tt / fast / slow
      - 73.2 / 115 / 51.8 uA
@@ -198,8 +200,8 @@ We also print these load figures.
   review's probe.
 
 The area estimate sums the kit's PCell boxes of the 44 devices at their
-schematic sizes, 271 um2. With two memories at the 203.48 um2 that LVS gives
-for am2, the processing element comes to about 678 um2 before the front end
+schematic sizes, 271 um2. With two memories at the 193.6 um2 that LVS gives
+for am2, the processing element comes to about 658 um2 before the front end
 and wiring, against the 600 um2 row. The memories must therefore be stacked
 over the A2U, as design review DR15 says.
 
@@ -261,18 +263,158 @@ and a PMOS, while ours is a current-mode pair. Our gain is set by the
 attenuation (about 0.08), the pair's beta and the load's conductance, and no
 threshold enters it to first order.
 
+The A2U in sign-off
+-------------------
+
+``signoff/pe.toml`` runs the study's own decks for the A2U rows, with cell
+a2u held to its schematic until it is laid out. The figures below come from
+``signoff run signoff/pe.toml`` at its five corners, and the offset from 40
+mismatch samples at tt in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - sf_hot
+     - fs_cold
+   * - window (V)
+     - at least 1.2
+     - 1.1
+     - 1.1
+     - 0.9
+     - 1.1
+     - 0.9
+   * - window4 (V)
+     - at least 1.2
+     - 1.2
+     - 1.0
+     - 0.8
+     - 1.0
+     - 0.8
+   * - swing (mV)
+     - at least 100
+     - 102.6
+     - 108.9
+     - 111.7
+     - 105.8
+     - 113.2
+   * - twotone (dB)
+     - at least 25
+     - 27.6
+     - 32.5
+     - 25.7
+     - 33.5
+     - 25.15
+   * - settle (us)
+     - at most 2
+     - 0.66
+     - 1.11
+     - 0.43
+     - 1.03
+     - 0.45
+   * - offset, sigma (mV)
+     - at most 15
+     - 318
+     -
+     -
+     -
+     -
+   * - iq, stretch (uA)
+     - at most 5
+     - 73.2
+     - 51.8
+     - 115.5
+     - 54.6
+     - 107.4
+
+swing, twotone and settle are met at every corner. twotone has 0.15 dB to
+spare at fs_cold. window and window4 miss as the study found, and the
+skewed corners add nothing worse than fast.
+
+The offset row misses by a factor of 20. Each summing node is held at the
+replica level by its own amplifier, and an input offset of that amplifier
+sets the drain of every triode pair on the node off its source by the same
+amount. The pairs then carry a current of 4 beta (V_GS - V_T) times that
+offset, about 34 uS per node at tt, while the product itself is set by only
+0.085 V/V of the pixel swing. Meeting 15 mV needs the difference of the two
+amplifiers' offsets under about 2.8 mV. Their 1/1 um input pairs and 1/2 um
+mirrors give several millivolts each. Runs of 20 seeds at tt, with mismatch
+on one group of devices at a time, put the spread at 178 mV from the input
+pairs alone, 228 mV from the amplifiers' NMOS mirrors alone, 17.5 mV from the
+2/1 PMOS mirror, 12.8 mV from the load and 11.8 mV from the sinks, with the
+attenuators and pairs near nothing. These were scratch runs outside the
+repository. Sizing alone cannot close a factor of 20 in the amplifiers,
+since that needs 400 times their area. An offset cancellation of the two
+virtual grounds is the lever, and it is not designed yet.
+
+Two hand calculations in ``tests/test_a2u_hand.py`` hold the bench figures
+at tt.
+
+- Settle. A 1 Hz AC run gives an output conductance of 6.41 uS with col
+  closed, so tau on 1 pF is 156 ns. The step is about 62 % of the output
+  range, so the output enters the 1 % band after tau ln(step / band), about
+  4.1 tau, or 0.644 us. The bench reads 0.664 us. The test holds the ratio
+  within 0.6 to 1.6 and checks that the step does not slew.
+- iq. One operating point sums the drain currents of the ten devices on
+  vdd, 73.07 uA, against the bench's 73.15 uA. The tails follow their 1:1
+  mirror of the 1 uA reference and the standing source its 6:1 ratio within
+  the test's band.
+
+``make crossings`` runs the window bench at the four crossings of
+``benches/crossings/pe.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, VDD, temperature
+     - window
+     - swing
+     - window4
+   * - slow_cold
+     - ss, 3.0 V, -40 C
+     - 1.1 V
+     - 119.0 mV
+     - 1.2 V
+   * - fast_hot
+     - ff, 3.0 V, 85 C
+     - 1.1 V
+     - 98.3 mV
+     - 1.1 V
+   * - slow_bcs
+     - ss, 3.0 V, 85 C, passives bcs
+     - 1.1 V
+     - 108.9 mV
+     - 1.0 V
+   * - fast_wcs
+     - ff, 3.6 V, -40 C, passives wcs
+     - 0.9 V
+     - 111.7 mV
+     - 0.8 V
+
+The A2U holds no passive device, so the passives crossings repeat slow and
+fast. At the fast and hot crossing the swing falls 1.7 mV short of 100 mV.
+It is listed in ``signoff/pending`` (``jamloom:corners:crossings``) rather
+than added as a corner, since the gain can only rise by a higher load
+resistance, which costs window4 and the conductance that settle needs at
+slow.
+
 What stays open
 ---------------
 
-- The window row misses by 0.1 V at tt, slow and the slow and cold crossing
-  and by 0.3 V at fast, after three recorded attempts. The attenuator's cubic
-  term is the wall, as in design review DR14. An attenuator that expands by
-  1 to 2.5 % is the lever we have not found. The row stays in
-  ``signoff/pending`` with these figures.
-- window4 misses at fast and slow, where four products load the summing
-  nodes and the load's residual grows.
+- The window row misses by 0.1 V at tt, slow, sf_hot and the slow and cold
+  crossing, and by 0.3 V at fast and fs_cold, after three recorded attempts.
+  The attenuator's cubic term is the wall, as in design review DR14. An
+  attenuator that expands by 1 to 2.5 % is the lever we have not found. The
+  row stays in ``signoff/pending`` with these figures.
+- window4 misses at every corner but tt, where four products load the
+  summing nodes and the load's residual grows.
+- The offset row misses by a factor of 20, as above.
+- The swing row misses by 1.7 mV at the fast and hot crossing.
 - The study's gate 1 misses at the slow and cold crossing by 0.16 %. Gates
   2 and 3 are what the rows see.
-- The mismatch offset (offset row), the skewed corners and the extracted A2U
-  come with the A2U's rows in ``signoff/pe.toml``, which this study does not
-  add.
+- The A2U is not laid out, so no row has been run after extraction.

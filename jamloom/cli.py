@@ -102,6 +102,13 @@ def ring(args):
     write(canvas, gds, spice, text)
 
 
+def cell(args):
+    from jamloom import characterise
+
+    config = characterise.load(args.config)
+    return characterise.run(characterise.plan(config, args.name, args.corner, args.mc, args.signoff, args.out))
+
+
 # ARGUMENTS
 def parser():
     top = Parser(prog="jamloom", description="Matched layout primitives of SG13G2 3.3 V devices.")
@@ -144,20 +151,30 @@ def parser():
     command.add_argument("--net", help="net of the ring: vss for ptap, vdd for ntap unless given")
     command.add_argument("-o", "--output")
     command.set_defaults(run=ring)
+
+    command = commands.add_parser("cell", help="a cell's benches through signoff sim, at its corners")
+    command.add_argument("name", metavar="CELL")
+    command.add_argument("--corner", default="all", help="one corner of the configuration, or all")
+    command.add_argument("--mc", type=whole, help="mismatch samples of the sampled bench, at the typical corner")
+    command.add_argument("--signoff", action="store_true", help="then signoff run on the whole configuration")
+    command.add_argument("--config", default="signoff/pe.toml")
+    command.add_argument("--out", help="folder of the runs, default build/signoff/NAME.cell.CELL")
+    command.set_defaults(run=cell)
     return top
 
 
 def main(argv=None):
+    from jamloom.characterise import CellError
     from jamloom.prims import PrimitiveError, RingError
 
     try:
         args = parser().parse_args(argv)
-        args.run(args)
-    except (InputError, PrimitiveError, RingError, kit.KitError) as error:
+        status = args.run(args)
+    except (InputError, PrimitiveError, RingError, CellError, kit.KitError) as error:
         name = f"jamloom {args.command}" if "args" in locals() else "jamloom"
         print(f"{name}: error: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ BENCHES = ROOT / "benches" / "study"
 MEMORY = ROOT / "schematics" / "am2.spice"
 
 # um2 of the memory from LVS of the landed am2 (signoff run signoff/pe.toml)
-MEMORY_AREA = 203.48
+MEMORY_AREA = 193.6
 
 
 class StudyError(Exception):
@@ -177,13 +177,13 @@ def run_attempt(attempt, plan, corners, rows, folder, workers):
             figures, span = output_range(record)
             results.setdefault("window", {})[name] = figures | {"range": span}
 
-    # Transient rows at the locked corners, from the window's output range
+    # Transient rows at the locked corners
+    # The settle bench finds the output range itself; the window grid's range is kept to compare.
     if "netlist" in attempt:
         later = []
         for name in locked:
-            span = results["window"][name]["range"]
             later.append(job("twotone", name, "twotone.sp"))
-            later.append(job("settle", name, "settle.sp", start=span["start"], low=span["low"], high=span["high"]))
+            later.append(job("settle", name, "settle.sp"))
             later.append(job("iq", name, "iq.sp"))
         with ThreadPoolExecutor(workers) as pool:
             done = list(pool.map(lambda item: (item[0], item[1], item[3], item[2]()), later))
@@ -252,6 +252,13 @@ def main(argv=None):
             for name, figures in results.get("window", {}).items():
                 extra = "".join(f", {key} {figures[key]:.3g}" for key in ("conductance_us", "iq_ua") if key in figures)
                 print(f"  load   {name:10} one {figures['fs_mv']:.1f} mV, four {1e3 * abs(figures['m4_per_v']) * 0.36:.1f} mV{extra}")
+            for name, figures in results.get("window", {}).items():
+                if "settle_us" in figures:
+                    span = figures["range"]
+                    other = span["low"] if span["start"] == span["high"] else span["high"]
+                    print(f"  settle {name:10} plus {figures['settle_plus_us']:.3f} us from {figures['start_plus_v']:.4f} V "
+                          f"(grid {span['start']:.4f} V), minus {figures['settle_minus_us']:.3f} us "
+                          f"from {figures['start_minus_v']:.4f} V (grid {other:.4f} V)")
             if "area" in results:
                 area = results["area"]
                 print(f"  area   {area['a2u_devices']} devices, {area['a2u_boxes_um2']:.0f} um2 of PCell boxes, "

@@ -13,9 +13,11 @@ xstore in st hold vss sg13_hv_nmos w=0.3u l=2u ng=1
 xhold hold vss cap_cmim w=15.4u l=4.8u
 
 * READ FOLLOWER
+* The follower stays biased while its memory is not read. Gating its current
+* let the output float and couple into the hold node through the follower's
+* gate, by up to 35 mV when the memory was selected again.
 xfollow vss hold out out sg13_hv_pmos w=2u l=1u ng=1
-xenable bias rdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xsource out vbp bias vdd sg13_hv_pmos w=1u l=2u ng=1
+xsource out vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1
 
 * READ SWITCH
 xreadn out rd pix vss sg13_hv_nmos w=0.3u l=0.45u ng=1

@@ -2,6 +2,8 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy
+
 from jamloom.analysis import devices
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,3 +52,11 @@ def deck(name, point, **params):
 def bench(name, point, folder, **params):
     folder.mkdir(exist_ok=True)
     return ngspice(folder, deck(name, point, **params))
+
+
+def write(path, data):
+    """A record in the form wrdata writes, header of names first."""
+    names = list(data)
+    numpy.savetxt(path, numpy.column_stack([data[name] for name in names]), fmt="%.15e",
+                  header=" ".join(names), comments="")
+    return path

@@ -5,6 +5,7 @@ import pytest
 
 from jamloom.analysis import droop
 from jamloom.analysis.droop import MeasurementError
+from simulate import write
 
 CASES = pathlib.Path(__file__).parent / "cases" / "droop"
 NAMES = ["105_lo", "105_hi", "165_lo", "165_hi", "225_lo", "225_hi"]
@@ -25,13 +26,6 @@ def record(changes_mv, end=120e-6, step=None):
             pix = pix + numpy.where(time >= step, 0.05, 0)
         data[f"v(pix_{name})"] = pix
     return data
-
-
-def write(path, data):
-    names = list(data)
-    table = numpy.column_stack([data[name] for name in names])
-    numpy.savetxt(path, table, fmt="%.15e", header=" ".join(names), comments="")
-    return path
 
 
 # FIGURE

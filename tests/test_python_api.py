@@ -41,7 +41,7 @@ def test_am2_from_python(tmp_path):
     done = run_python(f"from jamloom import blocks\nblocks.am2(out={str(out)!r})", tmp_path)
     assert done.returncode == 0, done.stderr
     count, names = gates(out)
-    assert count == 6
+    assert count == 5
     assert {"nmosHV", "pmosHV", "cmim", "ptap1"} <= names
 
 

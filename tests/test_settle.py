@@ -6,6 +6,7 @@ import pytest
 
 from jamloom.analysis import settle
 from jamloom.analysis.records import MeasurementError
+from simulate import write
 
 CASES = pathlib.Path(__file__).parent / "cases" / "settle"
 CLOSED = 1e-6
@@ -43,6 +44,14 @@ def step(tau, start=HIGH, final=LOW, end=8e-6, **range_ends):
     return record(time, final + (start - final) * numpy.exp(-after / tau), **range_ends)
 
 
+def buses(plus_tau, minus_tau, end=8e-6):
+    """Plus bus falling from HIGH to LOW and minus bus rising from LOW to HIGH, on one timeline."""
+    plus = step(plus_tau, end=end)
+    minus = step(minus_tau, start=LOW, final=HIGH, end=end)
+    return {"time": plus["time"], "col": plus["col"], "plus": plus["out"], "minus": minus["out"],
+            "low": plus["low"], "high": plus["high"]}
+
+
 def piecewise(points, final=LOW, end=8e-6):
     """Out from (us after col closes, V from final) corners, flat before the first and after the last."""
     times = [CLOSED + US * t for t, _ in points]
@@ -50,15 +59,12 @@ def piecewise(points, final=LOW, end=8e-6):
     return record(time, final + numpy.interp(time, times, [d for _, d in points]))
 
 
-def write(path, data):
-    names = list(data)
-    numpy.savetxt(path, numpy.column_stack([data[name] for name in names]), fmt="%.15e",
-                  header=" ".join(names), comments="")
-    return path
-
-
 def figures(data):
     return settle.settle_us(data["time"], data["col"], data["out"], data["low"], data["high"])
+
+
+def worse(data):
+    return settle.worse_us(data["time"], data["col"], data["plus"], data["minus"], data["low"], data["high"])
 
 
 # HAND COMPARISON
@@ -80,11 +86,14 @@ def test_band_from_range_not_step():
 
 
 def test_ngspice_record():
-    # good.cir: 0.3 us ln(1.2 V / 15 mV) = 1.3146 us
+    # good.cir: plus 0.3 us ln(1.2 V / 15 mV) = 1.3146 us, minus 0.4 us ln(1.2 V / 15 mV) = 1.7528 us
     result = settle.measure_record(CASES / "good.txt")
-    assert result["settle_us"] == pytest.approx(1.3146, rel=0.01)
+    assert result["settle_plus_us"] == pytest.approx(1.3146, rel=0.01)
+    assert result["settle_minus_us"] == pytest.approx(1.7528, rel=0.01)
+    assert result["settle_us"] == result["settle_minus_us"]
     assert result["band_mv"] == pytest.approx(15, rel=1e-9)
-    assert result["final_v"] == pytest.approx(0.9, abs=1e-6)
+    assert result["final_plus_v"] == pytest.approx(0.9, abs=1e-6)
+    assert result["final_minus_v"] == pytest.approx(1.8, abs=1e-6)
 
 
 # LIMIT
@@ -92,6 +101,16 @@ def test_ngspice_record():
 @pytest.mark.parametrize("target", [1.99, 2.01])
 def test_limit_edge(target):
     result = figures(step(target * US / math.log(100)))
+    assert result["settle_us"] == pytest.approx(target, abs=0.005)
+    assert (result["settle_us"] > 2) == (target > 2)
+
+
+@pytest.mark.parametrize("bus", settle.BUSES)
+@pytest.mark.parametrize("target", [1.99, 2.01])
+def test_limit_edge_on_either_bus(bus, target):
+    # The other bus settles in 1 us
+    taus = {name: US / math.log(100) for name in settle.BUSES} | {bus: target * US / math.log(100)}
+    result = worse(buses(taus["plus"], taus["minus"]))
     assert result["settle_us"] == pytest.approx(target, abs=0.005)
     assert (result["settle_us"] > 2) == (target > 2)
 
@@ -104,6 +123,18 @@ def test_rising_and_falling_agree():
     assert rising["settle_us"] == pytest.approx(falling["settle_us"], rel=1e-9)
     assert rising["final_v"] == pytest.approx(HIGH, abs=1e-9)
     assert rising["start_v"] == pytest.approx(LOW, abs=1e-9)
+
+
+@pytest.mark.parametrize("plus_tau, minus_tau, slower", [(0.3e-6, 0.4e-6, "minus"), (0.4e-6, 0.3e-6, "plus")])
+def test_worse_bus_in_both_orders(plus_tau, minus_tau, slower):
+    # 0.3 us and 0.4 us times ln(1 V / 10 mV) = 1.3816 us and 1.8421 us
+    result = worse(buses(plus_tau, minus_tau))
+    faster = "plus" if slower == "minus" else "minus"
+    assert result["settle_us"] == pytest.approx(1.8421, rel=0.01)
+    assert result["settle_us"] == result[f"settle_{slower}_us"]
+    assert result[f"settle_{faster}_us"] == pytest.approx(1.3816, rel=0.01)
+    assert result["start_plus_v"] == pytest.approx(HIGH, abs=1e-9)
+    assert result["start_minus_v"] == pytest.approx(LOW, abs=1e-9)
 
 
 @pytest.mark.parametrize("points, expected", [
@@ -161,7 +192,7 @@ def test_two_us_after_settling(end, enough):
 
 def broken(tmp_path, kind):
     path = tmp_path / "settle.txt"
-    data = step(0.3e-6)
+    data = buses(0.3e-6, 0.4e-6)
     if kind == "missing":
         return path
     if kind == "empty":
@@ -169,7 +200,7 @@ def broken(tmp_path, kind):
         return path
     if kind == "garbled":
         return CASES / "garbled.txt"
-    if kind in ("no out", "no col", "no low", "no high"):
+    if kind in ("no plus", "no minus", "no col", "no low", "no high"):
         del data[kind[len("no "):]]
     elif kind == "col never rises":
         data["col"] = numpy.zeros(data["time"].size)
@@ -186,14 +217,17 @@ def broken(tmp_path, kind):
     elif kind == "high below low":
         data["low"], data["high"] = data["high"], data["low"]
     elif kind == "short after closing":
-        data = step(0.3e-6, end=5e-6)
+        data = buses(0.3e-6, 0.4e-6, end=5e-6)
+    elif kind == "minus not final":
+        # 1.2 us ln(1 V / 10 mV) = 5.5 us, so the record would have to reach 7.5 us after closing
+        data = buses(0.3e-6, 1.2e-6)
     return write(path, data)
 
 
 KINDS = [
-    "missing", "empty", "garbled", "no out", "no col", "no low", "no high", "col never rises",
+    "missing", "empty", "garbled", "no plus", "no minus", "no col", "no low", "no high", "col never rises",
     "col starts high", "col rises twice", "low not constant", "high not constant", "high equals low",
-    "high below low", "short after closing",
+    "high below low", "short after closing", "minus not final",
 ]
 
 
@@ -206,12 +240,21 @@ def test_broken_record_fails(tmp_path, kind):
 
 # COMMAND LINE
 
+def test_not_final_names_its_bus(tmp_path):
+    with pytest.raises(MeasurementError, match="minus bus: .*not yet final"):
+        settle.measure_record(broken(tmp_path, "minus not final"))
+
+
 def test_main_on_good_record(capsys):
     assert settle.main([str(CASES / "good.txt")]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "settle_us = 1.3141",
-        "final_v = 0.9",
-        "start_v = 2.09921",
+        "settle_us = 1.75237",
+        "settle_plus_us = 1.3141",
+        "final_plus_v = 0.9",
+        "start_plus_v = 2.09921",
+        "settle_minus_us = 1.75237",
+        "final_minus_v = 1.8",
+        "start_minus_v = 0.600594",
         "band_mv = 15",
     ]
 
@@ -227,11 +270,11 @@ def test_main_on_broken_record(tmp_path, capsys, kind):
 
 
 def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "settle.txt", step(0.3e-6))
+    write(tmp_path / "settle.txt", buses(0.3e-6, 0.4e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main([]) == 0
     name, value = capsys.readouterr().out.splitlines()[0].split(" = ")
-    assert name == "settle_us" and float(value) == pytest.approx(1.3816, rel=1e-3)
+    assert name == "settle_us" and float(value) == pytest.approx(1.8421, rel=1e-3)
     monkeypatch.delenv("SIGNOFF_DIR")
     assert settle.main([]) == 1
     output = capsys.readouterr()

@@ -3,6 +3,7 @@ import pytest
 
 from jamloom.analysis import store
 from jamloom.analysis.records import MeasurementError
+from simulate import write
 
 # strobe corners: preset until 5 us, write from 6 us to 7 us
 CORNERS = [0, 5e-6, 5.01e-6, 6e-6, 6.01e-6, 7e-6, 7.01e-6]
@@ -20,13 +21,6 @@ def record(up_mv, down_mv, end=10e-6):
     data["v(pix_down_lag)"] = numpy.where(after, 1.05 + 1e-3 * down_mv, 2.25)
     data["v(pix_down_ref)"] = numpy.full(time.size, 1.05)
     return data
-
-
-def write(path, data):
-    names = list(data)
-    numpy.savetxt(path, numpy.column_stack([data[name] for name in names]), fmt="%.15e",
-                  header=" ".join(names), comments="")
-    return path
 
 
 # FIGURE

@@ -5,6 +5,7 @@ import pytest
 
 from jamloom.analysis import window
 from jamloom.analysis.records import MeasurementError
+from simulate import write
 
 CASES = pathlib.Path(__file__).parent / "cases" / "window"
 VALUES = numpy.round(numpy.arange(-16, 17) * 0.05, 12)
@@ -30,13 +31,6 @@ def record(out1=lambda x, y: 1.65 + 0.5 * x * y, out4=None):
     if out4 is not None:
         data["out4"] = out4(x, y)
     return data
-
-
-def write(path, data):
-    names = list(data)
-    numpy.savetxt(path, numpy.column_stack([data[name] for name in names]), fmt="%.15e",
-                  header=" ".join(names), comments="")
-    return path
 
 
 def bump(x, y, points):

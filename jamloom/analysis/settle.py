@@ -8,7 +8,10 @@ SHARE = 0.01
 SETTLED = 2e-6
 RECORD = 5e-6
 
-# The bench writes low and high with let, the same on every row, so we allow only 1 uV of spread.
+# Multiplier 1 at +full scale on one bus and at -full scale on the other
+BUSES = ("plus", "minus")
+
+# The bench holds its range A2Us at DC on a bias of their own, so low and high should not move; 1 uV of spread is allowed.
 STEADY = 1e-6
 
 
@@ -49,18 +52,23 @@ def output_range(low, high):
 
 # FIGURE
 
-def settle_us(time, col, out, low, high):
-    time, col, out, low, high = (numpy.asarray(values, dtype=float) for values in (time, col, out, low, high))
-    if not (time.shape == col.shape == out.shape == low.shape == high.shape) or time.ndim != 1 or time.size < 2:
-        raise MeasurementError("time, col, out, low and high differ in length or hold fewer than 2 samples")
-    if not numpy.isfinite(numpy.stack([time, col, out, low, high])).all():
-        raise MeasurementError("time, col, out, low and high are not finite at every sample")
+def checked(**columns):
+    """The named columns as float arrays of one length, finite, on an increasing time."""
+    arrays = {name: numpy.asarray(values, dtype=float) for name, values in columns.items()}
+    names = ", ".join(arrays)
+    shapes = {values.shape for values in arrays.values()}
+    time = arrays["time"]
+    if len(shapes) != 1 or time.ndim != 1 or time.size < 2:
+        raise MeasurementError(f"{names} differ in length or hold fewer than 2 samples")
+    if not numpy.isfinite(numpy.stack(list(arrays.values()))).all():
+        raise MeasurementError(f"{names} are not finite at every sample")
     if not (numpy.diff(time) > 0).all():
         raise MeasurementError("time does not increase")
+    return arrays
 
-    closed = close_time(time, col)
-    bottom, top = output_range(low, high)
-    band = SHARE * (top - bottom)
+
+def settling(time, out, closed, band):
+    """Time from closing to the last exit of out from the band around its final value."""
     final = float(out[-1])
     start = float(numpy.interp(closed, time, out))
 
@@ -83,17 +91,43 @@ def settle_us(time, col, out, low, high):
             f"(col closes at {closed * 1e6:.6g} us and out settles at {settled * 1e6:.6g} us), "
             f"so the last value is not yet final")
 
-    return {
-        "settle_us": 1e6 * (settled - closed),
-        "final_v": final,
-        "start_v": start,
-        "band_mv": 1e3 * band,
-    }
+    return {"settle_us": 1e6 * (settled - closed), "final_v": final, "start_v": start}
+
+
+def closing_and_band(data):
+    closed = close_time(data["time"], data["col"])
+    bottom, top = output_range(data["low"], data["high"])
+    return closed, SHARE * (top - bottom)
+
+
+def settle_us(time, col, out, low, high):
+    """Figures of one bus."""
+    data = checked(time=time, col=col, out=out, low=low, high=high)
+    closed, band = closing_and_band(data)
+    return settling(data["time"], data["out"], closed, band) | {"band_mv": 1e3 * band}
+
+
+def worse_us(time, col, plus, minus, low, high):
+    """Figures of both buses, and the worse settling time of the two."""
+    data = checked(time=time, col=col, plus=plus, minus=minus, low=low, high=high)
+    closed, band = closing_and_band(data)
+
+    figures = {}
+    for bus in BUSES:
+        try:
+            one = settling(data["time"], data[bus], closed, band)
+        except MeasurementError as error:
+            raise MeasurementError(f"{bus} bus: {error}") from None
+        figures[f"settle_{bus}_us"] = one["settle_us"]
+        figures[f"final_{bus}_v"] = one["final_v"]
+        figures[f"start_{bus}_v"] = one["start_v"]
+    worse = max(figures[f"settle_{bus}_us"] for bus in BUSES)
+    return {"settle_us": worse} | figures | {"band_mv": 1e3 * band}
 
 
 def measure(data):
-    require(data, "time", "col", "out", "low", "high")
-    return settle_us(data["time"], data["col"], data["out"], data["low"], data["high"])
+    require(data, "time", "col", *BUSES, "low", "high")
+    return worse_us(data["time"], data["col"], data["plus"], data["minus"], data["low"], data["high"])
 
 
 def measure_record(path):
@@ -104,7 +138,8 @@ def measure_record(path):
 
 def main(argv=None):
     return command(argv, "jamloom.analysis.settle", "settle.txt",
-                   "Settling time of the column bus to 1 % of the A2U output range after col closes.", measure_record)
+                   "Settling time of the column bus to 1 % of the A2U output range after col closes, "
+                   "worse of the two buses.", measure_record)
 
 
 if __name__ == "__main__":

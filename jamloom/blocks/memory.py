@@ -14,7 +14,6 @@ PLACEMENT = [
     ("xreadn", "out"),
     ("xreadp", "pix"),
     ("xsource", "out"),
-    ("xenable", "bias"),
     ("ntap", "vdd"),
     ("well", None),
     ("xfollow", "out"),

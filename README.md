@@ -12,9 +12,11 @@ mirrored about both axes, which is the block that is signed off whole.
 | cell | what it is | state |
 | --- | --- | --- |
 | pair_abba, mirror_112, caparray_4, ring_pair | the matched primitives, each made by its command | drawn, DRC, LVS and extraction clean, every row of `signoff/prims.toml` met at tt, slow and fast, see `doc/prims.rst` |
-| am2 | analog memory: 2 um store switch, hold capacitor on cap_cmim, PMOS read follower in its own well with a gated current source, transmission-gate read switch onto pix | drawn, DRC, LVS and extraction clean, droop met at tt, slow and fast |
-| a2u | four triode-pair multipliers on two regulated summing nodes, a mirror and a linear load, chosen by the multiplier study | schematic only (`schematics/a2u.spice`); window and window4 short of 1.2 V on the schematic, see `doc/multiplier_study.rst` |
-| pe, tile | front end, the PE and its tile | not built, see signoff/pending |
+| am2 | analog memory: 2 um store switch, hold capacitor on cap_cmim, PMOS read follower in its own well with a current source that stays on, transmission-gate read switch onto pix | drawn, DRC, LVS and extraction clean, droop and store_lag met at all five corners of `signoff/pe.toml`, see `doc/am2.rst` |
+| a2u | four triode-pair multipliers on two regulated summing nodes, a mirror and a linear load, chosen by the multiplier study | schematic only (`schematics/a2u.spice`); on the schematic swing, twotone and settle are met at all five corners, window, window4 and offset are missed, see `doc/multiplier_study.rst` |
+| frontend | reset PMOS to vrst, NMOS follower and NMOS load on vbias | schematic only (`schematics/frontend.spice`), see `doc/frontend.rst` |
+| pe | front end, two am2, the a2u and the select inverters | schematic only (`schematics/pe.spice`); pix_dark, pix_full, pix_span and our store_drive met at all five corners on the schematic |
+| tile | four PEs mirrored about both axes | not built, see signoff/pending |
 
 The memory's schematic is `schematics/am2.spice`, written as a SPICE
 subcircuit. The layout generator `jamloom/blocks/memory.py` reads the device
@@ -65,6 +67,19 @@ core, interpreter start and kit library load included:
 | jamloom mirror | 0.76 s |
 | jamloom caparray | 0.85 s |
 | jamloom ring | 0.83 s |
+
+## Characterising a cell
+
+`jamloom cell` runs `signoff sim` on every bench of a cell's rows in
+`signoff/pe.toml`, at one corner or all of them, and shows signoff's output
+and its table. It judges nothing itself. A cell that is not laid out yet is
+simulated on its schematic.
+
+    jamloom cell a2u --corner all --mc 40 --signoff
+
+`--mc N` adds the offset bench over N mismatch samples at tt, and
+`--signoff` ends with `signoff run signoff/pe.toml` and exits with its
+status. Each run keeps its folder under `build/signoff/pe.cell.CELL/`.
 
 ## The multiplier study
 
