@@ -111,7 +111,7 @@ def cell(args):
 
 # ARGUMENTS
 def parser():
-    top = Parser(prog="jamloom", description="Matched layout primitives of SG13G2 3.3 V devices.")
+    top = Parser(prog="jamloom", description="Matched primitives of SG13G2 3.3 V devices, and the characterisation of a cell.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     command = commands.add_parser("pair", help="two matched devices, fingers in a pattern such as ABBA")
