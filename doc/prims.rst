@@ -227,7 +227,5 @@ Generation time
 ---------------
 
 ``benches/speed.py`` runs each example command five times as a user would,
-interpreter start and kit library load included, and prints the median.
-Pinned to one core (``taskset -c 0 .venv/bin/python benches/speed.py``) it
-gave 0.73 s for pair, 0.76 s for mirror, 0.85 s for caparray and 0.83 s for
-ring. It is a benchmark, not a test with a time limit.
+interpreter start and kit library load included, and prints the median. The
+README gives its figures. It is a benchmark, not a test with a time limit.

@@ -110,14 +110,25 @@ def cell(args):
 
 
 # ARGUMENTS
+def sizes(command, width, default_width, length, default_length):
+    """--w and --l in um, required where there is no default."""
+    for flag, what, default in (("--w", width, default_width), ("--l", length, default_length)):
+        if default is None:
+            command.add_argument(flag, type=number, required=True, help=f"{what}, um")
+        else:
+            command.add_argument(flag, type=number, default=default, help=f"{what}, um, {default:g} unless given")
+
+
 def parser():
+    from jamloom.prims.caparray import SIDE
+    from jamloom.prims.mirror import LENGTH, WIDTH
+
     top = Parser(prog="jamloom", description="Matched primitives of SG13G2 3.3 V devices, and the characterisation of a cell.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     command = commands.add_parser("pair", help="two matched devices, fingers in a pattern such as ABBA")
     command.add_argument("--dev", required=True)
-    command.add_argument("--w", type=number, required=True, help="finger width, um")
-    command.add_argument("--l", type=number, required=True, help="length, um")
+    sizes(command, "finger width", None, "length", None)
     command.add_argument("--nf", type=whole, required=True, help="fingers of A and B together")
     command.add_argument("--pattern", required=True)
     command.add_argument("--dummies", type=whole, default=1, help="dummy fingers at each end")
@@ -129,8 +140,7 @@ def parser():
     command.add_argument("--dev", required=True)
     command.add_argument("--ratio", required=True, help="diode first, such as 1:1:2")
     command.add_argument("--centroid", action="store_true")
-    command.add_argument("--w", type=number, default=2.0, help="unit width, um")
-    command.add_argument("--l", type=number, default=1.0, help="length, um")
+    sizes(command, "unit width", WIDTH, "length", LENGTH)
     command.add_argument("--dummies", type=whole, default=1, help="dummy fingers at each end")
     command.add_argument("-o", "--output")
     command.set_defaults(run=mirror)
@@ -140,8 +150,7 @@ def parser():
     command.add_argument("--units", type=whole, required=True)
     command.add_argument("--centroid", action="store_true")
     command.add_argument("--shield", action="store_true", help="vss ring and Metal4 plane")
-    command.add_argument("--w", type=number, default=5.0, help="unit width, um")
-    command.add_argument("--l", type=number, default=5.0, help="unit length, um")
+    sizes(command, "unit width", SIDE, "unit length", SIDE)
     command.add_argument("-o", "--output")
     command.set_defaults(run=caparray)
 
@@ -165,12 +174,13 @@ def parser():
 
 def main(argv=None):
     from jamloom.characterise import CellError
+    from jamloom.layout.draw import LayoutError
     from jamloom.prims import PrimitiveError, RingError
 
     try:
         args = parser().parse_args(argv)
         status = args.run(args)
-    except (InputError, PrimitiveError, RingError, CellError, kit.KitError) as error:
+    except (InputError, PrimitiveError, RingError, CellError, LayoutError, kit.KitError) as error:
         name = f"jamloom {args.command}" if "args" in locals() else "jamloom"
         print(f"{name}: error: {error}", file=sys.stderr)
         return 2

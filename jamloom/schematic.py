@@ -85,6 +85,10 @@ def subcircuits(path):
         text = Path(path).read_text()
     except OSError as error:
         raise SchematicError(f"cannot read {path}: {error}") from None
+    return parse_subcircuits(text, path)
+
+
+def parse_subcircuits(text, path):
     found, current = {}, None
     for line in _lines(text):
         words = line.split()

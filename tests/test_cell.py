@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from drawing import environment
 from jamloom import characterise
 from jamloom.characterise import CellError
 
@@ -15,9 +16,8 @@ A2U = ["twotone", "window", "settle", "offset", "iq"]
 
 
 def jamloom(*argv):
-    env = os.environ | {"PYTHONPATH": str(ROOT)}
     return subprocess.run([sys.executable, "-m", "jamloom.cli", "cell", *argv], capture_output=True, text=True,
-                          cwd=ROOT, env=env, timeout=600)
+                          cwd=ROOT, env=environment(), timeout=600)
 
 
 def copy(tmp_path, old="", new="", more=""):

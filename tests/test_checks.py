@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from fractions import Fraction
@@ -7,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from drawing import environment
 from jamloom import kit
 from jamloom.checks import centroid, shields
 from jamloom.checks.cells import Cell, CheckError, read_table
@@ -21,12 +21,6 @@ BLOCKS = ROOT / "jamloom" / "blocks" / "layout.toml"
 PAIR = ["pair", "--dev", "sg13_hv_nmos", "--w", "2", "--l", "0.45", "--nf", "4", "--dummies", "1"]
 MIRROR = ["mirror", "--dev", "sg13_hv_pmos", "--ratio", "1:1:2"]
 CAPARRAY = ["caparray", "--dev", "cap_cmim", "--units", "4", "--centroid"]
-
-
-def environment():
-    """The package's own interpreter with no KLAYOUT_PATH, so nothing but PDK_ROOT points at the kit."""
-    env = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    return env | {"PYTHONPATH": str(ROOT)}
 
 
 def run(folder, arguments):

@@ -1,16 +1,13 @@
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from drawing import environment, gates
 from jamloom import schematic
 from jamloom.prims import netlist
 from jamloom.prims.mirror import centred, pattern
-
-ROOT = Path(__file__).resolve().parents[1]
 
 PAIR = ["pair", "--dev", "sg13_hv_nmos", "--w", "2", "--l", "0.45", "--nf", "4", "--pattern", "ABBA", "--dummies", "1"]
 MIRROR = ["mirror", "--dev", "sg13_hv_pmos", "--ratio", "1:1:2", "--centroid"]
@@ -18,9 +15,8 @@ CAPARRAY = ["caparray", "--dev", "cap_cmim", "--units", "4", "--centroid", "--sh
 
 
 def jamloom(tmp_path, *argv):
-    env = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"} | {"PYTHONPATH": str(ROOT)}
     return subprocess.run([sys.executable, "-m", "jamloom.cli", *argv], capture_output=True, text=True,
-                          cwd=tmp_path, env=env, timeout=300)
+                          cwd=tmp_path, env=environment(), timeout=300)
 
 
 def files(folder):
@@ -38,21 +34,12 @@ def refused(tmp_path, *argv):
     return lines[0]
 
 
-def gates(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    return top.name, (poly & active).merged().count()
-
-
 # WRITTEN FILES
 def test_pair_writes_gds_and_netlist_into_build(tmp_path):
     done = jamloom(tmp_path, *PAIR)
     assert done.returncode == 0, done.stderr
     assert "wrote build/pair.gds" in done.stdout and "wrote build/pair.spice" in done.stdout
-    assert gates(tmp_path / "build" / "pair.gds") == ("pair", 6)
+    assert gates(tmp_path / "build" / "pair.gds")[:2] == ("pair", 6)
     circuit = schematic.read(tmp_path / "build" / "pair.spice", "pair")
     assert len(circuit.devices) == 6
 
@@ -60,7 +47,7 @@ def test_pair_writes_gds_and_netlist_into_build(tmp_path):
 def test_mirror_centroid_netlist(tmp_path):
     done = jamloom(tmp_path, *MIRROR, "-o", "out/mirror_112.gds")
     assert done.returncode == 0, done.stderr
-    assert gates(tmp_path / "out" / "mirror_112.gds") == ("mirror_112", 10)
+    assert gates(tmp_path / "out" / "mirror_112.gds")[:2] == ("mirror_112", 10)
     circuit = schematic.read(tmp_path / "out" / "mirror_112.spice", "mirror_112")
     drains = [device.nodes[0] for device in circuit.devices.values()]
     assert (drains.count("d"), drains.count("o1"), drains.count("o2"), drains.count("vdd")) == (2, 2, 4, 2)
@@ -78,7 +65,7 @@ def test_ring_around_a_pair(tmp_path):
     assert jamloom(tmp_path, *PAIR, "-o", "pair_abba.gds").returncode == 0
     done = jamloom(tmp_path, "ring", "--kind", "ptap", "--around", "pair_abba.gds", "-o", "ring_pair.gds")
     assert done.returncode == 0, done.stderr
-    assert gates(tmp_path / "ring_pair.gds") == ("ring_pair", 6)
+    assert gates(tmp_path / "ring_pair.gds")[:2] == ("ring_pair", 6)
     circuit = schematic.read(tmp_path / "ring_pair.spice", "ring_pair")
     assert circuit.ports == ["da", "db", "ga", "gb", "s", "vss"]
 

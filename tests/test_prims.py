@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from drawing import gates
 from jamloom import prims
 from jamloom.prims.pair import check, centroid
 
@@ -79,10 +80,9 @@ def test_abba_pair_draws_six_gates(tmp_path):
     environment = os.environ | {"KLAYOUT_PATH": str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")}
     done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=environment, timeout=120)
     assert done.returncode == 0, done.stderr
+    assert gates(out)[1] == 6
     layout = db.Layout()
     layout.read(str(out))
     top = layout.top_cell()
-    gates = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) & db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    assert gates.merged().count() == 6
     labels = {shape.text.string for shape in top.shapes(layout.layer(10, 25)).each() if shape.is_text()}
     assert {"da", "db", "ga", "gb", "s"} <= labels

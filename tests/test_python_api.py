@@ -1,28 +1,13 @@
-import os
 import subprocess
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-ROOT = Path(__file__).resolve().parents[1]
+from drawing import environment, gates
 
 
-def run_python(code, tmp_path, **environment):
+def run_python(code, tmp_path, **changes):
     """The package's own interpreter with no KLAYOUT_PATH, so nothing but PDK_ROOT points at the kit."""
-    env = {key: value for key, value in os.environ.items() if key != "KLAYOUT_PATH"}
-    env |= {"PYTHONPATH": str(ROOT)} | environment
-    return subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
-
-
-def gates(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
-    names = {layout.cell(index).basic_name() for index in top.each_child_cell()}
-    return (poly & active).merged().count(), names
+    return subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                          env=environment(**changes), cwd=tmp_path, timeout=300)
 
 
 # FROM THE VENV
@@ -31,7 +16,7 @@ def test_pair_from_python_without_klayout_path(tmp_path):
     done = run_python(
         f"from jamloom import prims\nprims.pair('sg13_hv_nmos', 2, 0.45, 4, 'ABBA', 1, out={str(out)!r})", tmp_path)
     assert done.returncode == 0, done.stderr
-    count, names = gates(out)
+    _, count, names = gates(out)
     assert count == 6
     assert "nmosHV" in names
 
@@ -40,7 +25,7 @@ def test_am2_from_python(tmp_path):
     out = tmp_path / "am2.gds"
     done = run_python(f"from jamloom import blocks\nblocks.am2(out={str(out)!r})", tmp_path)
     assert done.returncode == 0, done.stderr
-    count, names = gates(out)
+    _, count, names = gates(out)
     assert count == 5
     assert {"nmosHV", "pmosHV", "cmim", "ptap1"} <= names
 
@@ -60,10 +45,10 @@ def test_empty_pdk_root_fails_in_one_line(tmp_path):
 
 
 def test_missing_pdk_root_fails(tmp_path):
-    env = {key: value for key, value in os.environ.items() if key not in ("KLAYOUT_PATH", "PDK_ROOT")}
+    env = {key: value for key, value in environment().items() if key != "PDK_ROOT"}
     done = subprocess.run(
         [sys.executable, "-c", "from jamloom import blocks\nblocks.am2(out='am2.gds')"],
-        capture_output=True, text=True, env=env | {"PYTHONPATH": str(ROOT)}, cwd=tmp_path, timeout=300)
+        capture_output=True, text=True, env=env, cwd=tmp_path, timeout=300)
     assert done.returncode != 0
     assert "PDK_ROOT" in done.stderr.strip().splitlines()[-1]
     assert not (tmp_path / "am2.gds").exists()

@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, command, measure_file, require
+from jamloom.analysis.records import MeasurementError, bench_command, crossings, measure_file, require
 
 DIRECTIONS = ("up", "down")
 
@@ -36,15 +36,7 @@ def edges(time, line, name):
     half = 0.5 * top
     if line[0] >= half:
         raise MeasurementError(f"{name} starts at {line[0]:.6g} V, not low")
-
-    # Crossings of half, interpolated
-    high = line >= half
-    crossings = {True: [], False: []}
-    for before in numpy.flatnonzero(high[:-1] != high[1:]):
-        after = before + 1
-        fraction = (half - line[before]) / (line[after] - line[before])
-        crossings[bool(high[after])].append(float(time[before] + fraction * (time[after] - time[before])))
-    return crossings[True], crossings[False]
+    return crossings(time, line, half)
 
 
 def closing(time, strobe, name):
@@ -129,14 +121,15 @@ def measure_drive(path):
 
 
 # COMMAND LINE
+BENCHES = {
+    "pixel": ("frontend.txt", "pix of a dark and of a full pixel stored through memory 1, and their span.", measure),
+    "drive": ("drive.txt", "Hold node of memory 1 after a 1 us store strobe from the front end, against a 20 us one.",
+              measure_drive),
+}
+
+
 def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
-    if argv[:1] == ["drive"]:
-        return command(argv[1:], "jamloom.analysis.frontend drive", "drive.txt",
-                       "Hold node of memory 1 after a 1 us store strobe from the front end, against a 20 us one.",
-                       measure_drive)
-    return command(argv, "jamloom.analysis.frontend", "frontend.txt",
-                   "pix of a dark and of a full pixel stored through memory 1, and their span.", measure)
+    return bench_command(argv, "jamloom.analysis.frontend", BENCHES, default="pixel")
 
 
 if __name__ == "__main__":

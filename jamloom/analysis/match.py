@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, command, read_wrdata, require
+from jamloom.analysis.records import MeasurementError, bench_command, measure_file, require
 
 # BIAS OF THE BENCHES
 INPUT = 10e-6
@@ -94,26 +94,15 @@ BENCHES = {
 
 
 def measure(name, path):
-    # measure_file reads time records only, so the sweep scale is passed here.
     bench = BENCHES[name]
-    data = read_wrdata(path, scale=bench.scale)
-    try:
-        return bench.figures(data)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return measure_file(path, bench.figures, scale=bench.scale)
 
 
 # COMMAND LINE
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    if not argv or argv[0] not in BENCHES:
-        given = repr(argv[0]) if argv else "none"
-        print(f"error: the first argument names the bench, {' or '.join(BENCHES)}, not {given}", file=sys.stderr)
-        return 1
-    name, rest = argv[0], argv[1:]
-    bench = BENCHES[name]
-    return command(rest, f"jamloom.analysis.match {name}", bench.record, bench.description,
-                   lambda path: measure(name, path))
+    benches = {name: (bench.record, bench.description, lambda path, name=name: measure(name, path))
+               for name, bench in BENCHES.items()}
+    return bench_command(argv, "jamloom.analysis.match", benches)
 
 
 if __name__ == "__main__":

@@ -84,16 +84,20 @@ def falls(time, strobe):
     if not (level > 0 and level >= 0.5 * strobe.max()):
         raise MeasurementError(f"the strobe starts at {level:.6g} V, not high")
 
-    # Falls through half
-    half = 0.5 * level
-    high = strobe >= half
-    crossings = numpy.flatnonzero(high[:-1] & ~high[1:])
-    times = []
-    for before in crossings:
+    return crossings(time, strobe, 0.5 * level)[1]
+
+
+def crossings(time, line, level):
+    """Rising and falling times of line through level, interpolated between samples."""
+    time = numpy.asarray(time, dtype=float)
+    line = numpy.asarray(line, dtype=float)
+    high = line >= level
+    found = {True: [], False: []}
+    for before in numpy.flatnonzero(high[:-1] != high[1:]):
         after = before + 1
-        fraction = (strobe[before] - half) / (strobe[before] - strobe[after])
-        times.append(float(time[before] + fraction * (time[after] - time[before])))
-    return times
+        fraction = (level - line[before]) / (line[after] - line[before])
+        found[bool(high[after])].append(float(time[before] + fraction * (time[after] - time[before])))
+    return found[True], found[False]
 
 
 def require(data, *names):
@@ -109,8 +113,8 @@ def open_time(time, strobe):
     return times[0]
 
 
-def measure_file(path, measure):
-    data = read_wrdata(path)
+def measure_file(path, measure, scale="time"):
+    data = read_wrdata(path, scale=scale)
     try:
         return measure(data)
     except MeasurementError as error:
@@ -137,6 +141,23 @@ def command(argv, module, record, description, measure):
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     return 0
+
+
+def bench_command(argv, module, benches, default=None):
+    """Post script of a module that measures several benches, named by the first argument.
+
+    benches maps each name to (record, description, measure); the default bench may go unnamed.
+    """
+    argv = list(sys.argv[1:] if argv is None else argv)
+    named = bool(argv) and argv[0] in benches
+    name = argv[0] if named else default
+    if name is None:
+        given = repr(argv[0]) if argv else "none"
+        print(f"error: the first argument names the bench, {' or '.join(benches)}, not {given}", file=sys.stderr)
+        return 1
+    record, description, measure = benches[name]
+    prog = f"{module} {name}" if named else module
+    return command(argv[1:] if named else argv, prog, record, description, measure)
 
 
 def post_script(argv, module, record, description, measure, figure):

@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, command, measure_file, require
+from jamloom.analysis.records import MeasurementError, command, crossings, measure_file, require
 
 SHARE = 0.01
 SETTLED = 2e-6
@@ -30,14 +30,10 @@ def close_time(time, col):
 
     # One rise through half
     # A second rise means the bus was driven before the step we measure, so we refuse it.
-    high = col >= half
-    rises = numpy.flatnonzero(~high[:-1] & high[1:])
+    rises, _ = crossings(time, col, half)
     if len(rises) != 1:
         raise MeasurementError(f"col rises through {half:.6g} V {len(rises)} times, once expected")
-    before = rises[0]
-    after = before + 1
-    fraction = (half - col[before]) / (col[after] - col[before])
-    return float(time[before] + fraction * (time[after] - time[before]))
+    return rises[0]
 
 
 def output_range(low, high):

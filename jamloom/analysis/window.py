@@ -2,7 +2,7 @@ import sys
 
 import numpy
 
-from jamloom.analysis.records import MeasurementError, command, read_wrdata, require
+from jamloom.analysis.records import MeasurementError, command, measure_file, require
 
 STEP = 0.05
 EDGE = 0.8
@@ -140,11 +140,7 @@ def fit_column(data, name):
 
 
 def measure_record(path):
-    data = read_wrdata(path, scale="v-sweep")
-    try:
-        return measure(data)
-    except MeasurementError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    return measure_file(path, measure, scale="v-sweep")
 
 
 # COMMAND LINE

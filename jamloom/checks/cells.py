@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jamloom import kit
+from jamloom.layout.draw import LayoutError, read_top
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
@@ -133,20 +134,10 @@ class Cell:
 
     def __init__(self, path):
         self.path = Path(path)
-        if not self.path.is_file():
-            raise CheckError(f"{self.path}: no such GDS file")
-        self.layout = db.Layout()
         try:
-            self.layout.read(str(self.path))
-        except RuntimeError as error:
-            raise CheckError(f"{self.path}: not a readable GDS file: {str(error).splitlines()[0]}") from None
-        tops = self.layout.top_cells()
-        if not tops:
-            raise CheckError(f"{self.path}: the file holds no cell")
-        if len(tops) > 1:
-            names = ", ".join(top.name for top in tops)
-            raise CheckError(f"{self.path}: {len(tops)} top cells ({names}); the checks take one")
-        self.top = tops[0]
+            self.layout, self.top = read_top(self.path)
+        except LayoutError as error:
+            raise CheckError(str(error)) from None
         self.name = self.top.name
         self.dbu = self.layout.dbu
         self.top.flatten(-1, True)

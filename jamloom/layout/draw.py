@@ -32,6 +32,28 @@ def kit_library():
     return library
 
 
+class LayoutError(ValueError):
+    pass
+
+
+def read_top(path):
+    """Layout of a GDS file and its single top cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not a readable GDS file: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise LayoutError(f"{path}: the file holds no cell")
+    if len(tops) > 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells ({', '.join(top.name for top in tops)}); one is needed")
+    return layout, tops[0]
+
+
 def snap(value):
     return round(round(value / kit.GRID) * kit.GRID, 4)
 
@@ -54,20 +76,11 @@ class Canvas:
     def read(cls, path, name):
         """A new top cell name holding the single top cell of a GDS file."""
         kit_library()
-        layout = db.Layout()
-        try:
-            layout.read(str(path))
-        except RuntimeError as error:
-            raise kit.KitError(f"{path}: not a readable GDS file: {str(error).splitlines()[0]}") from None
-        tops = layout.top_cells()
-        if not tops:
-            raise kit.KitError(f"{path}: the file holds no cell")
-        if len(tops) > 1:
-            raise kit.KitError(f"{path}: {len(tops)} top cells ({', '.join(top.name for top in tops)}); one is needed")
+        layout, inner = read_top(path)
         if layout.cell(name) is not None:
-            raise kit.KitError(f"{path}: already holds a cell named {name}")
+            raise LayoutError(f"{path}: already holds a cell named {name}")
+
         # The inner cell is flattened by one level so that its port labels sit in the new top cell.
-        inner = tops[0]
         cell = layout.create_cell(name)
         cell.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
         cell.flatten(1, True)

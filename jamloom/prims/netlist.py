@@ -1,8 +1,8 @@
-import re
 from pathlib import Path
 
 import jinja2
 
+from jamloom import schematic
 from jamloom.prims.mirror import LETTERS, drains as drain_nets, parse_ratio
 from jamloom.prims.pair import bulk_net
 
@@ -55,18 +55,13 @@ def ring(name, inner_text, kind, net):
 
 def subcircuit(text):
     """Name, ports and device lines of the single subcircuit in a netlist."""
-    lines = [line.strip() for line in text.splitlines()]
-    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
-    if len(heads) != 1:
-        raise ValueError(f"the netlist holds {len(heads)} subcircuits, one is needed")
-    head = heads[0]
-    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends") and index > head]
-    if not ends:
-        raise ValueError("the subcircuit has no .ends")
-    fields = lines[head].split()
-    if len(fields) < 2:
-        raise ValueError("the .subckt line names no subcircuit")
-    body = [line for line in lines[head + 1:ends[0]] if line and not line.startswith("*")]
-    if any(re.match(r"[.+]", line) for line in body):
-        raise ValueError("the subcircuit holds control or continuation lines, which a ring netlist does not copy")
-    return fields[1], fields[2:], body
+    try:
+        found = schematic.parse_subcircuits(text, "the netlist")
+    except schematic.SchematicError as error:
+        raise ValueError(str(error)) from None
+    if len(found) != 1:
+        raise ValueError(f"the netlist holds {len(found)} subcircuits, one is needed")
+    name, ports, body = next(iter(found.values()))
+    if any(words[0].startswith(".") for words in body):
+        raise ValueError("the subcircuit holds control lines, which a ring netlist does not copy")
+    return name, ports, [" ".join(words) for words in body]

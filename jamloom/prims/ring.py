@@ -107,8 +107,6 @@ def ring_canvas(path, kind, net=None, name=None):
 
     check_kind(kind)
     path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path}: no such GDS file to ring")
     canvas = Canvas.read(path, name or f"{path.stem}_ring")
     ring = guard_ring(canvas, kind, net)
     tie(canvas, ring)
