@@ -227,5 +227,8 @@ Generation time
 ---------------
 
 ``benches/speed.py`` runs each example command five times as a user would,
-interpreter start and kit library load included, and prints the median. The
-README gives its figures. It is a benchmark, not a test with a time limit.
+interpreter start and kit library load included, and prints the median. It
+runs the memory's layout generation the same way, and in every round a bare
+KLayout run of ``benches/one_pcell.py`` that places one nmosHV, to which each
+median is given as a ratio. The README gives its figures. It is a benchmark,
+not a test with a time limit, and any failed run stops it with one line.

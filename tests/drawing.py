@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -21,3 +22,13 @@ def gates(path):
     active = db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
     names = {layout.cell(index).basic_name() for index in top.each_child_cell()}
     return top.name, (poly & active).merged().count(), names
+
+
+def build(folder, cell):
+    """A block drawn the Makefile's way, by KLayout in batch mode, into folder."""
+    out = Path(folder) / f"{cell}.gds"
+    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "jamloom" / "layout" / "build.py"),
+                           "-rd", f"cell={cell}", "-rd", f"out={out}"],
+                          capture_output=True, text=True, env=environment(), cwd=folder, timeout=300)
+    assert done.returncode == 0 and out.is_file(), done.stdout + done.stderr
+    return out

@@ -1,6 +1,8 @@
 import os
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -34,6 +36,17 @@ def sims(plan):
 
 def option(command, name):
     return command[command.index(name) + 1] if name in command else None
+
+
+def table(*lines):
+    """A table as signoff writes it, header and rule first."""
+    head = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n" + "|---" * 8 + "|\n"
+    return head + "".join(f"| {line} |\n" for line in lines)
+
+
+def sampled(tmp_path):
+    return characterise.Run("offset at tt, 3 mismatch samples", [], tmp_path / "table.md", [], tmp_path / "offset",
+                            frozenset({"tt_sample_1", "tt_sample_2", "tt_sample_3"}))
 
 
 @pytest.fixture(autouse=True)
@@ -121,14 +134,139 @@ def test_size_figure_is_skipped_with_a_line(tmp_path):
     assert [command[3] for command in sims(plan)] == ["droop"] * 5 + ["store"] * 5
 
 
+def test_run_folders_of_a_corner_and_of_samples():
+    plan = characterise.plan(characterise.load(CONFIG), "a2u", "tt", 40)
+    window, mismatch = plan.runs[1], plan.runs[-1]
+    assert window.folders == {"tt"}
+    assert window.runs == Path("build/signoff/pe.cell.a2u/window.tt/spec/window")
+    assert [row["name"] for row in window.rows] == ["window", "swing", "window4"]
+    assert mismatch.folders == {f"tt_sample_{sample}" for sample in range(1, 41)}
+    assert [row["name"] for row in mismatch.rows] == ["offset", "pixel_offset"]
+    assert plan.runs[3].label == "offset at tt" and plan.runs[3].rows == []
+
+
+def test_run_folders_of_conditions(tmp_path):
+    row = ('\n[[spec]]\nname = "droop_supply"\nfigure = "droop.droop_mv"\nmax = 10\ncell = "am2"\n'
+           'at = {vdd = [3.0, 3.6]}\n')
+    plan = characterise.plan(characterise.load(copy(tmp_path, more=row)), "am2", "slow")
+    assert plan.runs[0].folders == {"slow", "slow_vdd_3.0", "slow_vdd_3.6"}
+
+
+# PROGRESS
+def test_progress_counts_run_folders(tmp_path):
+    run = sampled(tmp_path)
+    since = time.time()
+    assert characterise.started(run, since) == 0
+    (run.runs / "tt_sample_1").mkdir(parents=True)
+    (run.runs / "tt_sample_3").mkdir()
+    assert characterise.started(run, since) == 2
+    line = characterise.progress(run, 2, 83.9)
+    assert line == "offset at tt, 3 mismatch samples: 2 of 3 samples started, 1:23 so far"
+    assert characterise.progress(characterise.plan(characterise.load(CONFIG), "am2", "tt").runs[0], 1, 5) == \
+        "droop at tt: 1 of 1 runs started, 0:05 so far"
+
+
+def test_progress_leaves_out_an_earlier_run(tmp_path):
+    run = sampled(tmp_path)
+    earlier = run.runs / "tt_sample_2"
+    earlier.mkdir(parents=True)
+    os.utime(earlier, (1e9, 1e9))
+    assert characterise.started(run, time.time()) == 0
+
+
+@pytest.mark.parametrize("name", ["tt_sample_4", "tt_sample_x", "slow", "tt"])
+def test_progress_refuses_a_stray_folder(tmp_path, name):
+    run = sampled(tmp_path)
+    (run.runs / name).mkdir(parents=True)
+    with pytest.raises(CellError, match=f"run folder {name} is none of the 3"):
+        characterise.started(run, time.time())
+
+
+def test_progress_while_a_bench_runs(tmp_path, monkeypatch, capsys):
+    # A stand-in for signoff sim that begins one sample each half second, then prints its line
+    monkeypatch.setattr(characterise, "POLL", 0.05)
+    run = sampled(tmp_path)
+    run.command = [sys.executable, "-c",
+                   f"import pathlib, time\nfolder = pathlib.Path({str(run.runs)!r})\n"
+                   "for sample in (1, 2, 3):\n    (folder / f'tt_sample_{sample}').mkdir(parents=True)\n"
+                   "    time.sleep(0.5)\nprint('offset tt mismatch: vout_v=0.01')\n"]
+    assert characterise.call(run) == (0, False)
+    lines = capsys.readouterr().out.splitlines()
+    assert [re.search(r": (\d) of 3 samples started, 0:0\d so far$", line)[1] for line in lines[:-1]] == ["1", "2", "3"]
+    assert lines[-1] == "offset tt mismatch: vout_v=0.01"
+
+
+def test_stray_folder_while_a_bench_runs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "POLL", 0.05)
+    run = sampled(tmp_path)
+    run.command = [sys.executable, "-c",
+                   f"import pathlib, time\n(pathlib.Path({str(run.runs)!r}) / 'slow').mkdir(parents=True)\n"
+                   "time.sleep(0.5)\n"]
+    assert characterise.call(run) == (0, True)
+    output = capsys.readouterr()
+    assert "started" not in output.out
+    assert output.err.startswith("jamloom cell: error: ") and "run folder slow" in output.err
+
+
+# TABLES
+def test_table_rows_by_name_with_a_legend():
+    rows = characterise.tabled(characterise.load(CONFIG), "window", None)
+    about = {row["name"]: row["about"] for row in rows}
+    text = table(f"{about['window']} | at least 1.2 | 1 | V | slow | 1 | 1.2 | missed on the schematic",
+                 f"{about['swing']} | at least 100 | 120.45 | mV | fast | 120.45 | 124.58 | met on the schematic")
+    lines = characterise.named(text, rows, "table.md").splitlines()
+    assert characterise.fields(lines[0]) == characterise.COLUMNS
+    assert characterise.fields(lines[2]) == ["window", "at least 1.2", "1", "V", "slow", "1", "1.2",
+                                             "missed on the schematic"]
+    assert characterise.fields(lines[3])[0] == "swing"
+    assert lines[4] == "" and lines[5].startswith("window: DC grid of x and y")
+    assert lines[6].startswith("    ") and lines[-1].startswith("swing: output change")
+    assert all(len(line) <= characterise.WIDTH for line in lines)
+
+
+def test_table_rows_of_one_description_in_order():
+    rows = characterise.load(CONFIG).rows
+    text = table("processing element without the photodiode | at most 600 |  | um2 |  |  |  | not measured",
+                 "processing element without the photodiode | at most 80 |  | um2 |  |  |  | not measured (stretch)")
+    lines = characterise.named(text, rows, "table.md").splitlines()
+    names = [characterise.fields(line)[:2] for line in lines[2:4]]
+    assert names == [["area", "at most 600"], ["area_small", "at most 80"]]
+
+
+def test_table_row_without_description_and_with_a_bar():
+    rows = [{"name": "gain"}, {"name": "phase", "about": "phase at 1 kHz | loop open"}]
+    text = table("gain | at least 60 | 62 | dB | tt | 62 | 64 | met",
+                 r"phase at 1 kHz \| loop open | at least 45 | 50 | deg | tt | 50 | 52 | met")
+    lines = characterise.named(text, rows, "table.md").splitlines()
+    assert [characterise.fields(line)[0] for line in lines[2:4]] == ["gain", "phase"]
+    assert lines[4:] == ["", "phase: phase at 1 kHz | loop open"]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "not a table"),
+    ("| Row | Limit |\n|---|---|\n", "not a table"),
+    (table("gain | at least 60 | 62 | dB | tt | 62 | 64 | met").replace("|---", "|+++"), "not a table"),
+    (table("gain | at least 60 | 62 | dB | tt | 62 | met"), "line 3 has 7 columns, not 8"),
+    (table("gain | at least 60 | 62 | dB | tt | 62 | 64 | met") + "gain at least 60\n", "line 4 has 0 columns"),
+    (table("loop gain | at least 60 | 62 | dB | tt | 62 | 64 | met"), "line 3 names no row of the configuration"),
+    (table(*["gain | at least 60 | 62 | dB | tt | 62 | 64 | met"] * 2), "line 4 names no row"),
+])
+def test_garbled_or_missing_table_fails(text, words):
+    with pytest.raises(CellError, match=words):
+        characterise.named(text, [{"name": "gain"}], "table.md")
+
+
 # RUNS
 def test_am2_at_typical_corner(tmp_path):
     done = jamloom("am2", "--corner", "tt", "--out", str(tmp_path))
     assert done.returncode == 0, done.stdout + done.stderr
+    assert "droop at tt: 1 of 1 runs started" in done.stdout
     assert "row droop, met" in done.stdout and "row store_lag, met" in done.stdout
     tables = done.stdout.split("\ndroop at tt, exit 0")[1]
-    assert tables.count("| Row | Limit | Worst |") == 2
-    assert "| at most 10 |" in tables and "| at most 1 |" in tables
+    assert tables.count("\n| Row ") == 2
+    assert re.search(r"(?m)^\| droop +\| at most 10 +\|", tables)
+    assert re.search(r"(?m)^\| store_lag +\| at most 1 +\|", tables)
+    assert "\ndroop: held values giving 1.05 V" in tables and "\nstore_lag: hold node preset" in tables
 
 
 def test_failed_run_gives_its_status(tmp_path):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from fractions import Fraction
@@ -6,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from drawing import environment
+from drawing import build, environment
 from jamloom import kit
 from jamloom.checks import centroid, shields
 from jamloom.checks.cells import Cell, CheckError, read_table
@@ -37,12 +38,6 @@ def draw(folder, name, *arguments):
     return out
 
 
-def draw_am2(folder):
-    out = folder / "am2.gds"
-    run(folder, ["-c", f"from jamloom import blocks\nblocks.am2({str(out)!r})"])
-    return out
-
-
 @pytest.fixture(scope="module")
 def signed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signed")
@@ -50,7 +45,7 @@ def signed(tmp_path_factory):
         "pair_abba": draw(folder, "pair_abba", *PAIR, "--pattern", "ABBA"),
         "mirror_112": draw(folder, "mirror_112", *MIRROR, "--centroid"),
         "caparray_4": draw(folder, "caparray_4", *CAPARRAY, "--shield"),
-        "am2": draw_am2(folder),
+        "am2": build(folder, "am2"),
     }
     cells["ring_pair"] = draw(folder, "ring_pair", "ring", "--kind", "ptap", "--around", str(cells["pair_abba"]))
     return cells
@@ -307,6 +302,44 @@ def test_slot_in_plane_leaves_the_mim_uncovered(signed, tmp_path, capsys):
     assert lines == ["fail: caparray_4: Metal4 plane on vss does not cover the MIM: 5.000 um2 of it lies outside the plane"]
 
 
+# SHIELDS: PLANE OVER ONE NET
+# The hold track of am2 runs in Metal2 from x = 2.6 um under a Metal4 shield on vss, and climbs through
+# Metal4 at its landing near x = 7.6 um.
+def test_am2_shield_covers_hold(signed, capsys):
+    status, lines, _ = checked(shields, BLOCKS, signed["am2"], capsys=capsys)
+    assert status == 0
+    assert lines == ["pass: am2: Metal5 plane on vss covers the MIM; Metal4 plane on vss covers the Metal2 of hold"]
+
+
+def test_slot_in_the_shield_uncovers_hold(signed, tmp_path, capsys):
+    # 0.6 um of the 0.21 um wide track; the shield right of the slot loses its tie to vss
+    slotted = erase(signed["am2"], tmp_path / "am2.gds", ["Metal4"], db.DBox(5.5, -10.0, 6.1, 20.0))
+    status, lines, _ = checked(shields, BLOCKS, slotted, capsys=capsys)
+    assert status == 1
+    assert lines == [
+        "fail: am2: Metal4 plane on vss is not on vss: its Metal4 under the Metal2 of hold carries no label",
+        "fail: am2: Metal4 plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
+    ]
+
+
+def test_shield_removed_fails(signed, tmp_path, capsys):
+    # The bottom plate reaches vss only through the shield
+    bare = erase(signed["am2"], tmp_path / "am2.gds", ["Metal4"], db.DBox(-100.0, -100.0, 100.0, 100.0))
+    status, lines, _ = checked(shields, BLOCKS, bare, capsys=capsys)
+    assert status == 1
+    assert lines == [
+        "fail: am2: Metal5 plane on vss is not on vss: its Metal5 under the MIM carries no label",
+        "fail: am2: Metal4 plane on vss is absent: no Metal4 lies under the Metal2 of hold",
+    ]
+
+
+def test_shielded_net_without_label_fails(signed, tmp_path, capsys):
+    table = edited(tmp_path, BLOCKS, "am2", 'of = "hold"', 'of = "nolabel"')
+    status, lines, _ = checked(shields, table, signed["am2"], capsys=capsys)
+    assert status == 1
+    assert lines == ["fail: am2: Metal4 plane on vss: no net is labelled nolabel"]
+
+
 # BROKEN INPUTS
 @pytest.mark.parametrize("check", [shields, centroid])
 def test_missing_gds_fails(signed, tmp_path, capsys, check):
@@ -339,7 +372,8 @@ def test_broken_gds_fails(signed, tmp_path, capsys, check, kind):
 @pytest.mark.parametrize("check", [shields, centroid])
 @pytest.mark.parametrize("name", [
     "garbled", "empty", "no_matched", "stranger", "ring_kind", "ring_net", "plane_layer",
-    "matched_numbers", "rings_text", "entry_text", "missing",
+    "matched_numbers", "rings_text", "entry_text", "plane_of_number", "plane_of_empty", "plane_of_under",
+    "missing",
 ])
 def test_broken_table_fails(signed, capsys, check, name):
     table = CASES / f"{name}.toml"
@@ -355,6 +389,22 @@ def test_table_reader_keeps_entries():
     assert table["caparray_4"].planes[0].under == "MIM"
     with pytest.raises(CheckError, match="no matched"):
         read_table(CASES / "no_matched.toml")
+
+
+def test_table_reader_keeps_the_shielded_net():
+    planes = read_table(BLOCKS)["am2"].planes
+    assert [(plane.layer, plane.under, plane.of) for plane in planes] == [
+        ("Metal5", "MIM", ""), ("Metal4", "Metal2", "hold")]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("plane_of_number", "planes[0] of is not a name"),
+    ("plane_of_empty", "planes[0] of is not a name"),
+    ("plane_of_under", "under 'MIM' must be a metal when the plane covers the net hold"),
+])
+def test_shielded_net_in_the_table(name, message):
+    with pytest.raises(CheckError, match=re.escape(message)):
+        read_table(CASES / f"{name}.toml")
 
 
 # COMMAND LINE

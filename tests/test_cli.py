@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from drawing import environment, gates
+from drawing import ROOT, environment, gates
 from jamloom import schematic
 from jamloom.prims import netlist
 from jamloom.prims.mirror import centred, pattern
@@ -27,11 +27,16 @@ def refused(tmp_path, *argv):
     """Exit code 2, one line on stderr that names the command, and no file written."""
     done = jamloom(tmp_path, *argv)
     assert done.returncode == 2, done.stdout + done.stderr
-    lines = [line for line in done.stderr.splitlines() if "psutil" not in line]
+    lines = done.stderr.splitlines()
     assert len(lines) == 1, done.stderr
     assert lines[0].startswith("jamloom")
     assert files(tmp_path) == [], files(tmp_path)
     return lines[0]
+
+
+def kit_warnings(done):
+    lines = (done.stdout + done.stderr).splitlines()
+    return [line for line in lines if line.startswith("Warning:") or "psutil" in line]
 
 
 # WRITTEN FILES
@@ -74,6 +79,25 @@ def test_ntap_ring_adds_its_net_as_a_port():
     text = netlist.pair("pair", "sg13_hv_nmos", 2, 0.45, "ABBA", 1)
     _, ports, devices = netlist.subcircuit(netlist.ring("ring", text, "ntap", "vdd"))
     assert ports[-1] == "vdd" and len(devices) == 6
+
+
+# KIT LIBRARY
+# The kit's PCell library warns once for each PCell it registers when psutil is missing, which reads as a fault.
+def test_pair_prints_no_kit_warning(tmp_path):
+    done = jamloom(tmp_path, *PAIR)
+    assert done.returncode == 0, done.stderr
+    assert kit_warnings(done) == [], done.stdout + done.stderr
+    assert done.stderr == ""
+
+
+def test_klayout_prints_no_kit_warning(tmp_path):
+    script = tmp_path / "draw.py"
+    script.write_text(f"import sys\nsys.path.insert(0, {str(ROOT)!r})\nfrom jamloom import prims\n"
+                      f"prims.pair('sg13_hv_nmos', 2, 0.45, 4, 'ABBA', 1, out={str(tmp_path / 'pair.gds')!r})\n")
+    done = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, cwd=tmp_path,
+                          env=environment(), timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert kit_warnings(done) == [], done.stdout + done.stderr
 
 
 # PATTERNS

@@ -64,6 +64,16 @@ def test_signs_record():
     assert figures["spread_mv"] == pytest.approx(8, rel=1e-9)
 
 
+def test_record_of_two_rows():
+    figures = holdstep.measure(CASES / "two_rows.txt")
+    assert figures["step105_mv"] == pytest.approx(-30 * 1.1 / 300, rel=1e-6)
+    assert figures["step165_mv"] == pytest.approx(-12 * 1.1 / 300, rel=1e-6)
+    assert figures["step225_mv"] == pytest.approx(6 * 1.1 / 300, rel=1e-6)
+    assert figures["common_mv"] == pytest.approx((-30 - 12 + 6) * 1.1 / 300 / 3, rel=1e-6)
+    assert figures["spread_mv"] == pytest.approx(36 * 1.1 / 300, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(100 * (36 * 1.1 / 300) / (1200 + 36 * 74.9 / 300), rel=1e-6)
+
+
 @pytest.mark.parametrize("glitch, counted", [
     (OPENED - holdstep.BEFORE - 10e-9, False),
     (OPENED - holdstep.BEFORE + 10e-9, True),
@@ -268,7 +278,8 @@ def test_step_against_switch_charge_hand_calculation(tmp_path):
     # HAND FIGURES
     # Half the channel charge reaches the hold node on a fast edge. On this 10 ns edge the switch still
     # conducts for part of the fall and returns some of it to the stiff far side, so half is an upper
-    # bound. The second figure integrates that return over a linear fall (Sheu and Hu's error model).
+    # bound. The second figure integrates that return over a linear fall (Sheu and Hu's error model);
+    # with the 1 um switch most of the charge returns, more the larger the overdrive.
     rate = vdd / FALL
     half, returned = {}, {}
     for level in LEVELS:
@@ -289,7 +300,8 @@ def test_step_against_switch_charge_hand_calculation(tmp_path):
     for level in LEVELS:
         step = figures[f"step{level}_mv"]
         assert step < 0 and half[level] < 0 and returned[level] < 0, f"{level}: a step of the wrong sign"
-        assert 0.55 < step / half[level] <= 1.0, f"{level}: bench {step:.4g} mV, half split {half[level]:.4g} mV"
+        assert 0 < step / half[level] <= 1.0, f"{level}: bench {step:.4g} mV, half split {half[level]:.4g} mV"
         assert 0.9 < step / returned[level] < 1.1, f"{level}: bench {step:.4g} mV, hand {returned[level]:.4g} mV"
-    for figure in (half, returned, {level: figures[f"step{level}_mv"] for level in LEVELS}):
-        assert figure["105"] < figure["165"] < figure["225"], "the step should shrink as the level rises"
+    assert half["105"] < half["165"] < half["225"], "the half split should shrink as the level rises"
+    bench_order = sorted(LEVELS, key=lambda level: figures[f"step{level}_mv"])
+    assert bench_order == sorted(LEVELS, key=returned.get), "bench and hand order the three levels differently"

@@ -1,41 +1,46 @@
 from pathlib import Path
 
+import klayout.db as db
+
 from jamloom import schematic
+from jamloom.layout.draw import PAD, snap
 from jamloom.prims import row
-from jamloom.prims.ring import guard_ring
 
 ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "schematics" / "am2.spice"
 
 # PLACEMENT
 # Device and the node it puts on the left, in row order; taps name their net.
-PLACEMENT = [
-    ("xstore", "in"),
+# The lower row holds the store path, the upper row is mirrored over the channel and holds the read path.
+LOWER = [
+    ("ntap", "out"),
+    ("xfollow", "out"),
+    ("ptap", "vss"),
+    ("xstore", "hold"),
+]
+UPPER = [
     ("xreadn", "out"),
     ("xreadp", "pix"),
     ("xsource", "out"),
     ("ntap", "vdd"),
-    ("well", None),
-    ("xfollow", "out"),
-    ("ntap", "out"),
 ]
 CAPACITOR = "xhold"
-PORTS_ON_TRACKS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]
+
+# Ports leave the bottom edge on Metal3.
+PORTS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]
 
 # um
-PLATE_LEFT = -0.3
-PLATE_STRAP = 0.6
+PTAP_SIZE = 0.45
 LANDING_GAP = 1.2
+PIN_PITCH = 0.42
+DIRECT_RISE = 0.15
 
 
-def slots(circuit):
+def slots(circuit, placement):
     placed = []
-    for name, left in PLACEMENT:
-        if name == "well":
-            placed.append(row.Break())
-            continue
+    for name, left in placement:
         if name in ("ntap", "ptap"):
-            placed.append(row.Tap(name, left))
+            placed.append(row.Tap(name, left, PTAP_SIZE if name == "ptap" else 1.0))
             continue
         device = circuit.device(name)
         drain, gate, source, bulk = device.nodes
@@ -45,6 +50,10 @@ def slots(circuit):
         placed.append(row.Finger(device.model, device.size("w"), device.size("l"), left, gate, right, name))
     _check_bulks(circuit, placed)
     return placed
+
+
+def every_slot(circuit):
+    return slots(circuit, LOWER) + slots(circuit, UPPER)
 
 
 def _check_bulks(circuit, placed):
@@ -65,47 +74,182 @@ def _check_bulks(circuit, placed):
             raise schematic.SchematicError(f"{slot.name} has its bulk off vss")
 
 
+# ROWS
+def upper_row(canvas, placed):
+    """The read row in a cell of its own, drawn with its terminals up; returns the cell, terminals and wells."""
+    from jamloom.layout.draw import Canvas
+
+    upper = Canvas(canvas.layout, canvas.layout.create_cell(f"{canvas.cell.name}_read"))
+    terminals, wells = row.place(upper, placed)
+    return upper, terminals, wells
+
+
+def plan(canvas, circuit, reach=()):
+    """Both rows and the channel between them.
+
+    Returns the tracks, the risers onto them, the terminals of ports that drop straight to the edge, the
+    n-wells and the cell's left edge. reach holds (net, x) points of the lower group that a track must
+    extend to without a riser there.
+    """
+    lower_terminals, lower_wells = row.place(canvas, slots(circuit, LOWER))
+    upper, upper_terminals, upper_wells = upper_row(canvas, slots(circuit, UPPER))
+    rules = canvas.rules
+    left = min(canvas.cell.dbbox().left, upper.cell.dbbox().left)
+    reached = [(net, left + x, 0.0) for net, x in reach]
+
+    # DIRECT PORTS
+    # A port with one terminal needs no track; it leaves on Metal3 from beside its terminal.
+    count = {}
+    for net, _, _ in lower_terminals + upper_terminals + reached:
+        count[net] = count.get(net, 0) + 1
+    direct = {net for net in PORTS if count.get(net) == 1}
+    lower_routed = [terminal for terminal in lower_terminals if terminal[0] not in direct]
+    upper_routed = [terminal for terminal in upper_terminals if terminal[0] not in direct]
+
+    # CHANNEL
+    # Via pads on neighbouring tracks face each other in Metal1, so the pitch keeps the Metal1 space between them.
+    width = row.track_width(rules)
+    pad = rules["via_size"] + 2 * rules["via_endcap"]
+    pitch = max(width + rules["mx_space"], pad + rules["m1_space"])
+    levels, count, spans = row.stacked_levels(lower_routed + reached, upper_routed)
+    riser_pitch = (rules["m1_width"] + width) / 2 + rules["m1_space"]
+    clash = row.riser_clash(lower_routed, upper_routed, levels, riser_pitch)
+    if clash:
+        raise schematic.SchematicError(f"the risers of {clash[0]} and {clash[1]} meet in the channel")
+    bottom = max(top for _, _, top in lower_terminals) + row.CHANNEL_CLEARANCE
+    tracks = {net: row.Track(net, bottom + levels[net] * pitch + pad / 2, low - 0.15, high + 0.15)
+              for net, (low, high) in spans.items()}
+    channel_top = bottom + (count - 1) * pitch + pad
+
+    # UPPER ROW IN PLACE
+    # Mirrored about the x axis; a terminal's top in the row's own cell becomes its bottom here.
+    reach = max(top for _, _, top in upper_terminals)
+    base = channel_top + row.CHANNEL_CLEARANCE + reach
+    canvas.cell.insert(db.DCellInstArray(upper.cell.cell_index(), db.DCplxTrans(1.0, 0.0, True, 0.0, base)))
+    risers = [(net, x, top) for net, x, top in lower_routed]
+    risers += [(net, x, base - top) for net, x, top in upper_routed]
+    ends = [(net, x, top, 1) for net, x, top in lower_terminals if net in direct]
+    ends += [(net, x, base - top, -1) for net, x, top in upper_terminals if net in direct]
+    wells = lower_wells + [(w[0], base - w[3], w[2], base - w[1]) for w in upper_wells]
+    return tracks, risers, ends, wells, left
+
+
+def direct_pins(canvas, ends, edge, hold):
+    """Ports with one terminal: a short Metal1 riser into the clearance beside the row, then Metal3 to the edge.
+
+    A port of the upper row would cross the channel, so one whose column lies over the hold track first
+    runs left in Metal2 above the channel, to a column clear of it.
+    """
+    rules = canvas.rules
+    width = row.track_width(rules)
+    length = snap(PAD * PAD / width + 0.005)
+    columns = {}
+    for net, x, end, sense in sorted(ends, key=lambda end: -end[1]):
+        y = snap(end + sense * DIRECT_RISE)
+        canvas.vwire("Metal1", x, end - sense * 0.1, y, rules["m1_width"])
+        canvas.via(1, x, y, lower="y", upper="x")
+
+        # Metal2 landing at its least area, kept out of the channel: along the row above the channel,
+        # upward below it, where the lower row's gates leave room.
+        column = x
+        if sense < 0 and hold.left - width / 2 < x < hold.right + width / 2:
+            column = snap(hold.left - width / 2 - 0.005)
+            while any(abs(column - other) < PIN_PITCH for other in columns.values()):
+                column = snap(column - rules["via_size"] / 2)
+            canvas.hwire("Metal2", column - width / 2, x + width / 2, y, width)
+        elif sense < 0:
+            canvas.hwire("Metal2", x - length / 2, x + length / 2, y, width)
+        else:
+            canvas.vwire("Metal2", x, y - width / 2, y - width / 2 + length, width)
+        canvas.via(2, column, y, lower="x", upper="y")
+        canvas.vwire("Metal3", column, edge, y, width)
+        canvas.label("Metal3", net, column, edge + 0.1)
+        columns[net] = column
+    return columns
+
+
+def pins(canvas, tracks, edge, blocked, taken):
+    """Each port on a track drops from it to the bottom edge on Metal3 and is labelled there.
+
+    Columns keep one Metal3 pitch from each other and from the columns already taken, and more from the
+    blocked ones, where a via stack passes through Metal3.
+    """
+    rules = canvas.rules
+    width = row.track_width(rules)
+    clearance = (PAD + width) / 2 + rules["mx_space"]
+    columns = {}
+    for net in sorted(tracks.keys() & set(PORTS), key=lambda name: (tracks[name].left, tracks[name].right)):
+        track = tracks[net]
+        x = snap(track.left + width)
+        used = list(taken) + list(columns.values())
+        while (any(abs(x - other) < clearance for other in blocked)
+               or any(abs(x - other) < PIN_PITCH for other in used)):
+            x = snap(x + rules["via_size"] / 2)
+        if x > track.right - width:
+            # Lengthen the track to the right where its level is free there.
+            beside = [other for other in tracks.values() if other.y == track.y and other.left > track.right]
+            if any(other.left - rules["mx_space"] < x + width for other in beside):
+                raise schematic.SchematicError(f"port {net} finds no free column on its track")
+            canvas.hwire("Metal2", track.right - width, x + width, track.y, width)
+            track.right = x + width
+        columns[net] = x
+        canvas.via(2, x, track.y, lower="x", upper="y")
+        canvas.vwire("Metal3", x, edge, track.y, width)
+        canvas.label("Metal3", net, x, edge + 0.1)
+    return columns
+
+
 def draw(canvas, path=SCHEMATIC):
     circuit = schematic.read(path, "am2")
-    terminals, wells = row.place(canvas, slots(circuit))
-    top = max(top for _, _, top in terminals) + row.CHANNEL_CLEARANCE
-    tracks, channel_top = row.channel(canvas, terminals, top, ports=PORTS_ON_TRACKS)
-    width = row.track_width(canvas.rules)
 
-    # CAPACITOR
-    # The plate starts at the row's left edge and is centred on the devices and their channel.
+    # HOLD LANDING
+    # The top plate comes down through TopVia1 onto a Metal5 island beside the bottom plate, so the
+    # hold track must reach past the plate, which starts at the cell's left edge.
     cap = circuit.device(CAPACITOR)
     made = canvas.kit_cell("cmim", {"w": f"{cap.size('w')}u", "l": f"{cap.size('l')}u"})
     plate = made.bbox("Metal5")
-    middle = (channel_top + min(well[1] for well in wells)) / 2
-    placed = canvas.put(made, PLATE_LEFT - plate[0], middle - (plate[1] + plate[3]) / 2)
-    plate = placed.bbox("Metal5")
-
-    # HOLD LANDING
-    # The top plate comes down through TopVia1 onto a Metal5 island beside the bottom plate.
-    hold = tracks["hold"]
     island = canvas.rules["topvia1_size"] / 2 + canvas.rules["topvia1_m5_enclosure"]
-    landing = plate[2] + LANDING_GAP + island
-    if landing + island > hold.right:
-        hold.right = landing + island
-        canvas.hwire("Metal2", hold.left, hold.right, hold.y, width)
+    offset = plate[2] - plate[0] + LANDING_GAP + island
+    tracks, risers, ends, wells, left = plan(canvas, circuit, reach=[("hold", offset + island)])
+    row.draw_tracks(canvas, tracks, risers)
+    landing = snap(left + offset)
+    edge = canvas.cell.dbbox().bottom
+
+    # CAPACITOR
+    # The plate sits over both rows, from the cell's left edge.
+    middle = (edge + max(well[3] for well in wells)) / 2
+    placed = canvas.put(made, left - plate[0], middle - (plate[1] + plate[3]) / 2)
+    hold = tracks["hold"]
     canvas.stack(landing, hold.y, 2, 5)
+    canvas.cell.shapes(canvas.layer("Metal2", 25)).insert(db.DText("hold", db.DTrans(hold.left + 0.1, hold.y)))
     canvas.top_via(landing, hold.y)
     strap = canvas.rules["tm1_width"] / 2
     canvas.box("TopMetal1", placed.bbox("TopMetal1")[2] - 2 * strap, hold.y - strap, landing, hold.y + strap)
 
-    # RING
-    ring = guard_ring(canvas, "ptap", "vss")
-    vss = tracks["vss"]
-    canvas.hwire("Metal2", vss.left, ring.bar_centre("right"), vss.y, width)
-    canvas.via(1, ring.bar_centre("right"), vss.y, lower="y", upper="x")
+    # PORTS
+    columns = direct_pins(canvas, ends, edge, hold)
+    columns |= pins(canvas, tracks, edge, blocked=[landing], taken=columns.values())
 
-    # BOTTOM PLATE TO RING
-    for fraction in (0.15, 0.5, 0.85):
-        x = plate[0] + fraction * (plate[2] - plate[0])
-        canvas.stack(x, ring.bar_centre("top"), 1, 5)
-        canvas.vwire("Metal5", x, plate[3] - 0.5, ring.bar_centre("top"), PLATE_STRAP)
-    return circuit, ring
+    # HOLD SHIELD
+    # A Metal4 plane on vss over the hold track, so that no line of the PE's Metal4 passes over it; it
+    # stops short of the landing, where hold climbs through Metal4, and meets the vss port's Metal3.
+    rules = canvas.rules
+    width = row.track_width(rules)
+    margin = rules["mx_space"]
+    shield_right = landing - PAD / 2 - rules["mx_space"]
+    canvas.box("Metal4", hold.left - margin, hold.y - width / 2 - margin, shield_right,
+               hold.y + width / 2 + margin)
+    if not hold.left < columns["vss"] < shield_right:
+        raise schematic.SchematicError("the vss port does not pass under the hold shield")
+    canvas.via(3, columns["vss"], hold.y, lower="y", upper="x")
+
+    # BOTTOM PLATE TO VSS
+    # The shield ties the plate above it through a row of Via4 where both overlap.
+    plate = placed.bbox("Metal5")
+    reach = min(shield_right, plate[2]) - hold.left
+    cuts = max(1, int((reach - 2 * margin) // (rules["via_size"] + rules["via_space"])))
+    canvas.via_array(4, snap((hold.left + min(shield_right, plate[2])) / 2), hold.y, min(cuts, 3), 1)
+    return circuit
 
 
 def build(path):

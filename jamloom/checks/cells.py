@@ -27,6 +27,7 @@ JOINS = (
 ENTRY_KEYS = {"rings", "planes", "matched"}
 RING_KEYS = {"kind", "net"}
 PLANE_KEYS = {"layer", "net", "under"}
+PLANE_OPTIONAL = {"of"}
 
 
 class CheckError(Exception):
@@ -45,6 +46,7 @@ class Plane:
     layer: str
     net: str
     under: str
+    of: str = ""
 
 
 @dataclass(frozen=True)
@@ -86,8 +88,8 @@ def _entry(where, value):
     return Entry(rings, planes, tuple(matched))
 
 
-def _keys(where, value, wanted):
-    missing, strangers = sorted(wanted - set(value)), sorted(set(value) - wanted)
+def _keys(where, value, wanted, optional=frozenset()):
+    missing, strangers = sorted(wanted - set(value)), sorted(set(value) - wanted - optional)
     if missing:
         raise CheckError(f"{where} has no {', '.join(missing)}")
     if strangers:
@@ -119,13 +121,16 @@ def _ring(where, value):
 def _plane(where, value):
     if not isinstance(value, dict):
         raise CheckError(f"{where} is not a table")
-    _keys(where, value, PLANE_KEYS)
+    _keys(where, value, PLANE_KEYS, PLANE_OPTIONAL)
     layer, under = _name(where, value, "layer"), _name(where, value, "under")
     if layer not in METALS:
         raise CheckError(f"{where} layer {layer!r} is not one of {', '.join(METALS)}")
     if under not in kit.LAYERS:
         raise CheckError(f"{where} under {under!r} is not a layer of the kit table")
-    return Plane(layer, _name(where, value, "net"), under)
+    of = _name(where, value, "of") if "of" in value else ""
+    if of and under not in METALS:
+        raise CheckError(f"{where} under {under!r} must be a metal when the plane covers the net {of}")
+    return Plane(layer, _name(where, value, "net"), under, of)
 
 
 # LAYOUT

@@ -78,25 +78,47 @@ def rings(cell, entry, devices):
 
 
 # PLANES
+# Where a shielded net climbs through the plane's own layer the plane must leave it a hole, so the net's
+# shapes this close to its own pieces on that layer may lie outside the plane.
+CLIMB = 1.0
+
+
+def guarded(cell, plane):
+    """The shapes the plane must cover: a layer, or one net's shapes on a metal."""
+    if not plane.of:
+        return cell.region(plane.under), f"the {plane.under}"
+    nets = [net for net in cell.nets.each() if plane.of in cell.nets.names(net)]
+    if not nets:
+        return None, f"no net is labelled {plane.of}"
+    shapes, own = db.Region(), db.Region()
+    for net in nets:
+        shapes += cell.nets.shapes(net, plane.under)
+        own += cell.nets.shapes(net, plane.layer)
+    climb = int(round(CLIMB / cell.dbu))
+    return (shapes - own.sized(climb)).merged(), f"the {plane.under} of {plane.of}"
+
+
 def plane(cell, plane):
     name = f"{plane.layer} plane on {plane.net}"
-    metal, under = cell.region(plane.layer), cell.region(plane.under)
+    metal, (under, what) = cell.region(plane.layer), guarded(cell, plane)
+    if under is None:
+        return [f"{name}: {what}"]
     if under.is_empty():
-        return [f"{name}: the cell draws no {plane.under} for it to lie under"]
+        return [f"{name}: the cell draws no {what[len('the '):]} for it to lie under"]
     if (metal & under).is_empty():
-        return [f"{name} is absent: no {plane.layer} lies under the {plane.under}"]
+        return [f"{name} is absent: no {plane.layer} lies under {what}"]
 
     findings, covering = [], db.Region()
     for net in cell.nets.overlapping(plane.layer, under):
         names = cell.nets.names(net)
         covering += cell.nets.shapes(net, plane.layer)
         if plane.net not in names:
-            findings.append(f"{name} is not on {plane.net}: its {plane.layer} under the {plane.under} "
+            findings.append(f"{name} is not on {plane.net}: its {plane.layer} under {what} "
                             f"carries {described(names)}")
     uncovered = (under - covering).merged()
     if not uncovered.is_empty():
         area = uncovered.area() * cell.dbu ** 2
-        findings.append(f"{name} does not cover the {plane.under}: {area:.3f} um2 of it lies outside the plane")
+        findings.append(f"{name} does not cover {what}: {area:.3f} um2 of it lies outside the plane")
     return findings
 
 
@@ -112,7 +134,8 @@ def check(cell, entry):
         findings += plane(cell, listed)
 
     parts = [f"{ring.kind} ring on {ring.net} closed and tied" for ring in entry.rings]
-    parts += [f"{listed.layer} plane on {listed.net} covers the {listed.under}" for listed in entry.planes]
+    parts += [f"{listed.layer} plane on {listed.net} covers the {listed.under}"
+              + (f" of {listed.of}" if listed.of else "") for listed in entry.planes]
     return findings, "; ".join(parts) or "no ring or plane listed"
 
 

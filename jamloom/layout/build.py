@@ -10,8 +10,10 @@ BLOCKS = {"am2": "jamloom.blocks.memory"}
 
 
 def main(cell, out):
+    # Under klayout -zz a SystemExit with a message leaves with status 0, so an unknown cell says so and exits 1.
     if cell not in BLOCKS:
-        raise SystemExit(f"unknown cell {cell!r}; the cells are {', '.join(sorted(BLOCKS))}")
+        print(f"unknown cell {cell!r}; the cells are {', '.join(sorted(BLOCKS))}", file=sys.stderr)
+        sys.exit(1)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     importlib.import_module(BLOCKS[cell]).build(out)

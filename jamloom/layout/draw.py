@@ -128,6 +128,21 @@ class Canvas:
             width, height = (wide, narrow) if along == "x" else (narrow, wide)
             self.box(metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
+    def via_array(self, level, x, y, columns, rows):
+        """Cuts from Metal<level> to the metal above at the kit's pitch, centred on (x, y), under one pad of each metal."""
+        rules = self.rules
+        cut = rules["via_size"]
+        pitch = cut + rules["via_space"]
+        span_x, span_y = (columns - 1) * pitch + cut, (rows - 1) * pitch + cut
+        left, bottom = x - span_x / 2, y - span_y / 2
+        for column in range(columns):
+            for index in range(rows):
+                self.box(f"Via{level}", left + column * pitch, bottom + index * pitch,
+                         left + column * pitch + cut, bottom + index * pitch + cut)
+        endcap = rules["via_endcap"]
+        for metal in (f"Metal{level}", f"Metal{level + 1}"):
+            self.box(metal, left - endcap, bottom - endcap, left + span_x + endcap, bottom + span_y + endcap)
+
     def stack(self, x, y, low, high):
         """Vias from Metal<low> up to Metal<high>, with square pads between so that each metal meets its area rule."""
         for level in range(low, high):

@@ -175,3 +175,85 @@ def channel(canvas, terminals, bottom, ports=(), gap=0.6):
         canvas.label("Metal2", net, (track.left + track.right) / 2, track.y)
     height = len(rows) * pitch
     return tracks, bottom + height
+
+
+# TWO ROWS ON ONE CHANNEL
+# The upper row is drawn in a cell of its own and placed mirrored, so its terminals face down into the channel.
+
+def pack(spans, gap=0.6):
+    """Left-edge packing of net spans onto track rows; returns net -> row index and the number of rows."""
+    rows, index_of = [], {}
+    for net in sorted(spans, key=lambda name: spans[name]):
+        low, high = spans[net]
+        for index, end in enumerate(rows):
+            if end + gap < low:
+                rows[index] = high
+                break
+        else:
+            index = len(rows)
+            rows.append(high)
+        index_of[net] = index
+    return index_of, len(rows)
+
+
+def spans_of(terminals, least=1.0):
+    spans = {}
+    for net, x, _ in terminals:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if high - low < least:
+            middle = (low + high) / 2
+            spans[net] = (middle - least / 2, middle + least / 2)
+    return spans
+
+
+def stacked_levels(lower, upper, gap=0.6):
+    """Track rows for two facing rows: nets of the lower row alone first, shared nets next, the upper row's last.
+
+    A riser of a net that only one row has then never shares height with one of another net from the
+    other row. Two shared nets can still meet, which riser_clash reports.
+    """
+    spans = spans_of(lower + upper)
+    lower_nets = {net for net, _, _ in lower}
+    upper_nets = {net for net, _, _ in upper}
+    groups = [lower_nets - upper_nets, lower_nets & upper_nets, upper_nets - lower_nets]
+    levels, base = {}, 0
+    for group in groups:
+        packed, count = pack({net: spans[net] for net in group}, gap)
+        levels |= {net: base + index for net, index in packed.items()}
+        base += count
+    return levels, base, spans
+
+
+def riser_clash(lower, upper, levels, pitch):
+    """A lower riser and an upper riser of different nets closer than pitch whose heights overlap, or None."""
+    for net, x, _ in lower:
+        for other, x_other, _ in upper:
+            if other != net and abs(x - x_other) < pitch and levels[other] < levels[net]:
+                return net, other
+    return None
+
+
+def draw_tracks(canvas, tracks, risers):
+    """Metal2 tracks and the Metal1 risers onto them; each riser is (net, x, y at its terminal).
+
+    A riser closer than a via pitch to the one before it on its net is joined in Metal1 to that chain's via.
+    """
+    rules = canvas.rules
+    width = track_width(rules)
+    pitch = rules["via_size"] + rules["via_space"] + 2 * rules["via_enclosure"]
+    pad = rules["via_size"] + 2 * rules["via_endcap"]
+    for track in tracks.values():
+        canvas.hwire("Metal2", track.left, track.right, track.y, width)
+    via, last = {}, {}
+    for net, x, end in sorted(risers, key=lambda riser: (riser[0], riser[1])):
+        track = tracks[net]
+        reach = -0.1 if end < track.y else 0.1
+        canvas.vwire("Metal1", x, end + reach, track.y, rules["m1_width"])
+        if net in last and x - last[net] < pitch:
+            canvas.box("Metal1", via[net], track.y - pad / 2, x + rules["m1_width"] / 2, track.y + pad / 2)
+        else:
+            canvas.via(1, x, track.y, lower="y", upper="x")
+            via[net] = x
+        last[net] = x

@@ -1,0 +1,4 @@
+[am2]
+rings = []
+planes = [{layer = "Metal4", net = "vss", under = "Metal2", of = ""}]
+matched = []

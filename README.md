@@ -59,14 +59,27 @@ am2. The primitives, their figures and the checks are described in
 `doc/prims.rst`.
 
 Generation time, median of five runs of `benches/speed.py` pinned to one
-core, interpreter start and kit library load included:
+core, interpreter start and kit library load included. The am2 row runs the
+command of the Makefile's rule for `build/gds/am2.gds`. We give each time as
+a ratio to a bare KLayout run, `klayout -zz -r benches/one_pcell.py`, which
+loads the kit's SG13_dev library as our generators do, places one nmosHV and
+writes it. The bench runs this baseline in every round among the others, so
+machine load falls on it as well.
 
-| command | median |
-| --- | --- |
-| jamloom pair | 0.73 s |
-| jamloom mirror | 0.76 s |
-| jamloom caparray | 0.85 s |
-| jamloom ring | 0.83 s |
+| command | median | ratio to klayout one_pcell.py |
+| --- | --- | --- |
+| klayout one_pcell.py | 3.43 s | 1.00 |
+| jamloom pair | 0.77 s | 0.22 |
+| jamloom mirror | 0.79 s | 0.23 |
+| jamloom caparray | 0.97 s | 0.28 |
+| jamloom ring | 0.78 s | 0.23 |
+| klayout build.py cell=am2 | 3.65 s | 1.06 |
+
+The figures are from one run of
+`taskset -c 0 .venv/bin/python benches/speed.py --runs 5` on the am2 layout
+of commit baf48f7. Most of the baseline is KLayout's own start, so am2 comes
+out close to it and the primitives, which start the package's interpreter
+instead, well below it. A change to the memory's layout needs a new run.
 
 ## Characterising a cell
 
@@ -80,6 +93,12 @@ simulated on its schematic.
 `--mc N` adds the offset bench over N mismatch samples at tt, and
 `--signoff` ends with `signoff run signoff/pe.toml` and exits with its
 status. Each run keeps its folder under `build/signoff/pe.cell.CELL/`.
+
+signoff prints nothing until a bench's last run ends, so while it runs we
+print a line each time it begins another run, such as
+`offset at tt, 40 mismatch samples: 7 of 40 samples started, 1:52 so far`,
+and at least one a minute. Each table names its rows as `signoff/pe.toml`
+does, and each row's description follows the table.
 
 ## The multiplier study
 
@@ -116,10 +135,10 @@ PDK_ROOT and writes nothing.
 | tool | used for |
 | --- | --- |
 | signoff | the project's sign-off: DRC, LVS, extraction and every bench at every corner |
-| KLayout with the kit's SG13_dev PCells | drawing, `klayout -zz -r` |
+| KLayout with the kit's SG13_dev PCells, and psutil in its Python | drawing, `klayout -zz -r` |
 | ngspice 45 with the kit's OSDI models | benches |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| Python 3.11 | numpy, scipy, gdstk, jinja2, pytest, klayout |
+| Python 3.11 | numpy, scipy, gdstk, jinja2, pytest, klayout, psutil |
 | ihp-sg13g2 under `$PDK_ROOT` | models, PCells and decks |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of
