@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT_SOURCES := $(wildcard jamloom/*.py jamloom/prims/*.py jamloom/prims/templates/*.j2 jamloom/layout/*.py jamloom/blocks/*.py)
 JAMLOOM := $(PYTHON) -m jamloom.cli
 
-.PHONY: all venv prims test signoff layout-checks check pending crossings study kit clean
+.PHONY: all venv prims test signoff layout-checks check pending crossings study sizing kit clean
 
 all: kit $(GDS) prims
 
@@ -69,6 +69,7 @@ layout-checks: venv all
 crossings: venv all
 	-signoff sim benches/crossings/pe.toml droop --corner fast_hot --samples 40
 	-signoff sim benches/crossings/pe.toml droop --corner slow_cold,slow_bcs,fast_wcs
+	-signoff sim benches/crossings/pe.toml framehold --corner fast_hot
 	-signoff sim benches/crossings/pe.toml window --corner slow_cold,fast_hot,slow_bcs,fast_wcs --schematic
 	-signoff sim benches/crossings/pe.toml twotone --corner slow_cold,fast_hot,slow_bcs,fast_wcs --schematic
 	-signoff sim benches/crossings/pe.toml settle --corner slow_cold,fast_hot,slow_bcs,fast_wcs --schematic
@@ -82,6 +83,10 @@ study: venv
 	signoff sim signoff/pe.toml hold --corner sf_hot --schematic
 	signoff sim signoff/pe.toml step --corner tt,slow,fast,sf_hot,fs_cold --schematic
 	signoff sim signoff/pe.toml pinned --corner tt,slow,fast,sf_hot,fs_cold --schematic
+
+# Store switch length and hold plate of the memory, run outside CI; the figures go into doc/am2.rst.
+sizing: venv
+	$(PYTHON) benches/am2/sizing.py 2:15.4x4.8 2:5.7x5.7 1.5:5.7x5.7 1:5.7x5.7 1:5.5x5.5 0.7:5.5x5.5 0.45:5.5x5.5
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

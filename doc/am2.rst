@@ -37,12 +37,12 @@ section Store drive, gives the figures before and after.
      - role
    * - xstore
      - sg13_hv_nmos
-     - 0.3/2
-     - store switch, long for low leakage (design review DR7)
+     - 0.3/1
+     - store switch, its length chosen with the capacitor (see Sizing)
    * - xhold
      - cap_cmim
-     - 15.4 x 4.8
-     - hold capacitor, 112 fF typical and 101 fF at bcs from the kit's model
+     - 5.5 x 5.5
+     - hold capacitor, 46.3 fF typical, 41.7 fF at bcs and 50.8 fF at wcs from the kit's model
    * - xfollow
      - sg13_hv_pmos
      - 2/1
@@ -64,7 +64,7 @@ section Store drive, gives the figures before and after.
      - function
    * - vdd, vss
      - supply
-     - 3.0 to 3.6 V and 0 V; vss also ties the ring and the bottom plate
+     - 3.0 to 3.6 V and 0 V; vss also ties the substrate, the bottom plate and the hold shield
    * - vbp
      - input
      - follower current bias; the benches take it from a 1/2 um PMOS diode fed with 1 uA
@@ -81,42 +81,178 @@ section Store drive, gives the figures before and after.
      - output
      - buffered hold level
 
+Sizing
+------
+
+The first memory held 112 fF behind a 0.3/2 um switch, and its droop read
+0.07 mV against 10 mV. Droop did not size it, and the PE's MIM and area are
+short (design review DR43), so we sized the capacitor and the switch length
+together by what they set.
+
+- The pedestal that the switch leaves when ``st`` falls, and its spread over
+  the range, which the pix rows carry and the pattern row fits away only in
+  part.
+- Droop over 100 us and the hold over a 20 ms frame at sf_hot, the leakiest
+  corner of the specification.
+- kT/C, 0.30 mV at 46 fF and 27 C and 0.34 mV at 41.7 fF and 85 C, far under
+  every other term.
+
+``benches/am2/sizing.py`` rewrites the switch length and the plate in a copy
+of the project and runs the holdstep, droop, framehold and frontend benches on
+the schematic. Each variant below is one run of
+``.venv/bin/python benches/am2/sizing.py L:WxH``, and ``make sizing`` runs
+them all. The capacitance is the kit's
+cmim model at typ. The spread is the 2.25 V step less the 1.05 V step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch L (um)
+     - plate (um)
+     - C (fF)
+     - step at tt, 1.05 / 1.65 / 2.25 V (mV)
+     - spread at slow / sf_hot (mV)
+     - droop at sf_hot (mV)
+     - frame at sf_hot (%)
+     - pix_span at slow (V)
+   * - 2
+     - 15.4 x 4.8
+     - 112
+     - -17.0 / -15.1 / -10.9
+     - 8.1 / 9.0
+     - 0.075
+     - 1.31
+     - 0.8223
+   * - 2
+     - 5.7 x 5.7
+     - 49.6
+     - -27.5 / -28.0 / -22.8
+     - 11.2 / 12.4
+     - 0.176
+     - 2.85
+     - 0.8303
+   * - 1.5
+     - 5.7 x 5.7
+     - 49.6
+     - -18.6 / -20.2 / -17.9
+     - 5.6 / 6.5
+     - 0.188
+     - 3.05
+     - 0.8252
+   * - 1
+     - 5.7 x 5.7
+     - 49.6
+     - -11.5 / -13.4 / -13.4
+     - 1.3 / 1.6
+     - 0.196
+     - 3.18
+     - 0.8199
+   * - 1 (chosen)
+     - 5.5 x 5.5
+     - 46.3
+     - -11.9 / -14.1 / -14.2
+     - 1.1 / 1.4
+     - 0.210
+     - 3.38
+     - 0.8201
+   * - 0.7
+     - 5.5 x 5.5
+     - 46.3
+     - -8.2 / -10.2 / -11.3
+     - -1.0 / -1.1
+     - 0.228
+     - 3.67
+     - 0.8174
+   * - 0.45
+     - 5.5 x 5.5
+     - 46.3
+     - -5.4 / -7.3 / -8.8
+     - -2.2 / -2.5
+     - 1.101
+     - 17.4
+     - 0.8154
+
+We read three things from the table.
+
+- Leakage hardly follows the switch length down to 0.7 um. Droop at sf_hot
+  moves from 0.176 to 0.228 mV between 2 and 0.7 um at the same capacitance
+  class, so it is not the channel that leaks but the drain junction and
+  the gate overlap, which do not shrink with length. Only at 0.45 um does the
+  short channel open, and the frame hold jumps to 17 %.
+- The pedestal follows the channel charge and the capacitance. At 46 fF a
+  2 um switch would step by up to 28 mV and spread by 12 mV, twice what the
+  112 fF memory did. A 1 um switch steps by as much as the first memory and
+  spreads by less.
+- pix_span moves with the spread, since the dark pixel is stored high and the
+  full one low. At slow the 2 um switch would add 8 mV to the span, and the
+  1 um switch leaves it where the first memory had it, 20 mV above the row.
+
+We chose a 1 um switch and a 5.5 x 5.5 um plate. Its capacitance stays inside
+the plan's 40 to 60 fF at all three capacitor corners, and its frame hold of
+3.4 % on the schematic lies under the reference chip's 4 %. A plate of
+5.7 um would gain 0.2 % of frame hold for 3 um2 more of MIM. A store switch
+of 0.7 um would lower the step by 3 mV and cost 0.3 % of frame hold and
+3 mV of the span at slow.
+
 Layout
 ------
 
 ``jamloom/blocks/memory.py`` reads the device list and every size from
-``schematics/am2.spice``. It places the devices in one row on a common
-baseline in the order of its placement description, with the vdd well
-(read PMOS and current source) and the follower's own well tapped apart.
-A channel of Metal2 tracks above the row carries the nets, packed by left
-edge, with Metal1 risers from each terminal. The capacitor sits over the row
-with its top plate brought down through TopVia1 beside the bottom plate, and
-a ptap ring tied to vss closes the cell. Every port is labelled on its Metal2
-track.
+``schematics/am2.spice`` and places the devices in two rows on either side of
+one channel of Metal2 tracks.
+
+- The lower row holds the store path: the follower's own n-well with its tap
+  on ``out``, the follower, the substrate tie and the store switch.
+- The upper row holds the read path: the read transmission gate and the
+  current source in the vdd well, with its tap. It is drawn in a cell of its
+  own and placed mirrored, so its terminals face the channel.
+- Tracks are packed by left edge in three groups, the nets of the lower row
+  alone first, the shared net ``out`` next, the upper row's nets last. A
+  riser from one row then never passes a track of a net from the other, and
+  the generator refuses a placement where two risers would still meet.
+- Each port leaves the bottom edge on Metal3 and is labelled there, so two
+  memories and the front end can abut on that edge in the PE. A port with a
+  single terminal (``in``, ``st``, ``rd``, ``rdb``, ``vbp``) drops straight
+  from beside it. ``rdb`` and ``vbp`` would cross the hold track on the way,
+  so they first run left in Metal2 above the channel, to columns clear of it.
+- The plate sits over both rows from the cell's left edge. Its top plate comes
+  down through TopVia1 onto a Metal5 island to the right of the bottom plate,
+  and a via stack takes it to the hold track.
+- A Metal4 plane on vss lies over the hold track, so no line of the PE's
+  Metal4 can pass over it, and a row of three Via4 ties the bottom plate to
+  that plane. The vss port's Metal3 meets the plane through one Via3.
+
+The cell has no guard ring of its own. A 0.45 um ptap in the store row ties
+the substrate, and the PE's ring is to close round both memories and the front
+end. ``jamloom/blocks/layout.toml`` lists the two planes, the bottom plate on
+vss under the MIM and the Metal4 plane over the Metal2 of ``hold``, which the
+layout names with a text label only, so LVS still sees it as an inner net.
+``make layout-checks`` holds both. A slot through the Metal4 plane or its
+loss fails the check, as ``tests/test_checks.py`` shows.
 
 The devices, taps and capacitor are the kit's PCells. Besides wires, vias,
-the ring and labels, our code draws the poly landing of each gate contact and
-one n-well, pSD and ThickGateOx over each run of like devices, because the
-kit's spacing rules for these layers are wider than the gaps between the
-PCells' own shapes.
+the shield and labels, our code draws the poly landing of each gate contact
+and one n-well, pSD and ThickGateOx over each run of like devices, because
+the kit's spacing rules for these layers are wider than the gaps between the
+PCells' own shapes. The two n-wells, on ``out`` and on vdd, lie 2.14 um apart
+across the channel, more than the kit's 1.8 um between wells of different
+nets.
 
-The cell measures 22.0 um by 8.8 um, 193.6 um2 from LVS in the sign-off run
-of ``signoff/pe.toml``. DRC, LVS and extraction pass there, with 16.6 fF of
-wiring capacitance. Without the enable device the cell is 9.9 um2 smaller and
-carries 2.9 fF less wiring than the first one.
-
-Two such cells alone would take 65 % of the 600 um2 of the PE. The single
-row with its channel is longer than the capacitor needs, so the PE layout
-has to share the guard ring and the wells between the memories and stack
-the capacitors over the A2U, or the memory has to be redrawn in two rows.
-The area row stays open with the PE (``pe:spec:area``).
+The cell measures 9.93 um by 7.78 um, 77.3 um2 from LVS in the sign-off run
+of ``signoff/pe.toml``, against our row am2_area of 80 um2. DRC, LVS and
+extraction pass there, with 12.6 fF of wiring capacitance. The first cell
+took 193.6 um2. The plan's goal of 60 um2 is printed as the stretch row
+am2_area_goal and stays open. The read row sets the width (two switches, the
+current source and the vdd well's 1 um tap in a row), and a smaller cell
+would need the current source turned on its side or the wells shared with the
+front end.
 
 Results
 -------
 
-Each figure comes from ``make signoff`` (``signoff run signoff/pe.toml``) on
-the extracted netlist. The droop row is the specification's; store_lag is our
-own row for the second review's case 3.
+Each figure comes from ``signoff run signoff/pe.toml`` on the extracted
+netlist. The droop row is the specification's; store_lag and am2_area are our
+own rows.
 
 .. list-table::
    :header-rows: 1
@@ -129,42 +265,74 @@ own row for the second review's case 3.
      - fs_cold
      - limit
    * - droop (mV)
-     - 0.00571
-     - 0.0418
-     - 0.00339
-     - 0.0709
-     - 0.00344
+     - 0.00593
+     - 0.103
+     - 0.00804
+     - 0.196
+     - 0.00680
      - at most 10
    * - store_lag (mV)
-     - 4.0e-7
-     - 1.0e-7
-     - 9.7e-6
-     - 2.6e-7
-     - 3.8e-6
+     - 3.4e-5
+     - 4.0e-6
+     - 5.2e-5
+     - 2.0e-6
+     - 1.1e-5
      - at most 1
 
-Droop at tt, fast and fs_cold is a few microvolts and of either sign from
-case to case. At slow and sf_hot the leakage of the off store switch into a far side
-at 0 V dominates, and the three low far-side cases lead.
+Droop at tt, fast and fs_cold is a few microvolts. At slow and sf_hot the
+leakage of the off store switch into a far side at 0 V dominates. Against the
+first memory, droop at sf_hot rose from 0.071 to 0.196 mV, a little more than
+the ratio of the capacitors, 2.4.
 
 The store level that gives a pix target moves with the follower's
 gate-source voltage. The droop bench finds it by a DC sweep at each corner:
 for 1.05 V at pix it is 0.250 V at tt, 0.248 V at slow, 0.256 V at fast,
-0.333 V at sf_hot and 0.170 V at fs_cold in the same sign-off run. The
-follower alone moves pix by about 80 mV at the skewed corners and by 2 to
-6 mV at slow and fast.
+0.333 V at sf_hot and 0.170 V at fs_cold.
+
+The pix rows of the PE on its schematic, with this memory, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow
+     - fast
+     - sf_hot
+     - fs_cold
+     - limit
+   * - pix_dark (V)
+     - 2.033
+     - 1.992
+     - 2.077
+     - 1.932
+     - 2.136
+     - 1.05 to 2.25
+   * - pix_full (V)
+     - 1.205
+     - 1.172
+     - 1.242
+     - 1.110
+     - 1.303
+     - 1.05 to 2.25
+   * - pix_span (V)
+     - 0.8281
+     - 0.8201
+     - 0.8350
+     - 0.8219
+     - 0.8332
+     - at least 0.8
 
 Hand calculation
 ----------------
 
 ``tests/test_droop_hand.py`` runs the droop bench on the schematic at the slow
 corner and, apart from it, the off store switch alone at its operating point
-with the far side at 0 V and the hold node at the level for 2.25 V. The
-switch leaks 55.7 fA, which over 100 us on 123.6 fF (the kit's cmim model at
-wcs) gives 0.0451 mV. The bench reads 0.0441 mV for that case. The test
-holds the ratio within 0.7 to 1.4, which catches a factor of two.
+with the far side at 0 V and the hold node at the level for 2.25 V, and holds
+the bench against the leakage current over 100 us on the hold capacitance at
+wcs within 0.7 to 1.4, which catches a factor of two.
 
-``tests/test_store_second.py`` reads the store lag of a 15 ns strobe, where it
+``tests/test_store_second.py`` reads the store lag of a 6 ns strobe, where it
 is large, both with our measurement and with ngspice's own measure at the
 same instant, and holds them within 2 %.
 
@@ -177,12 +345,10 @@ steps down (design review DR12). The ``holdstep`` bench stores the levels for
 1.05, 1.65 and 2.25 V at pix, found by the droop bench's DC sweep, from stiff
 sources that stay at those levels, and drops ``st`` in 10 ns as the sequencer
 does. We take pix 100 ns before the strobe passes half its swing and 1 us
-after. pix settles within 50 ns at every corner and droops by less than a
-microvolt in that microsecond, so both points lie on flat ground. No row reads
-these figures. They come from
-``signoff sim signoff/pe.toml holdstep --corner C`` at each corner on the
-extracted cell, and with ``--schematic`` at tt. The hand figures come from
-``tests/test_holdstep.py``.
+after. No row reads these figures. They come from
+``signoff sim signoff/pe.toml holdstep --corner tt,slow,fast,sf_hot,fs_cold``
+on the extracted cell, and with ``--schematic`` at tt. The hand figures come
+from ``tests/test_holdstep.py``.
 
 .. list-table::
    :header-rows: 1
@@ -193,98 +359,117 @@ extracted cell, and with ``--schematic`` at tt. The hand figures come from
      - 2.25 V (mV)
      - spread (mV)
    * - tt
-     - -17.55
-     - -15.83
-     - -11.77
-     - 5.78
+     - -12.55
+     - -14.98
+     - -15.39
+     - -2.84
    * - slow
-     - -15.70
-     - -12.69
-     - -8.00
-     - 7.69
+     - -12.43
+     - -13.88
+     - -11.85
+     - 0.58
    * - fast
-     - -17.51
-     - -17.71
-     - -15.66
-     - 1.85
-   * - sf_hot
-     - -16.75
-     - -13.48
-     - -8.25
-     - 8.50
-   * - fs_cold
-     - -16.45
-     - -16.51
-     - -14.53
-     - 1.92
-   * - tt, schematic
-     - -16.99
-     - -15.13
      - -10.85
-     - 6.15
+     - -13.80
+     - -16.16
+     - -5.31
+   * - sf_hot
+     - -13.43
+     - -14.86
+     - -12.54
+     - 0.88
+   * - fs_cold
+     - -10.14
+     - -12.51
+     - -14.64
+     - -4.50
+   * - tt, schematic
+     - -11.94
+     - -14.05
+     - -14.22
+     - -2.29
    * - tt, hand, half split
-     - -26.77
-     - -19.17
-     - -11.76
-     - 15.02
+     - -35.43
+     - -26.33
+     - -17.46
+     - 17.97
    * - tt, hand, with return
-     - -16.79
-     - -15.16
-     - -10.99
-     - 5.80
+     - -11.93
+     - -13.40
+     - -13.73
+     - -1.80
 
-The spread is the 2.25 V step less the 1.05 V step. Over the 1.2 V range it
-is a gain error of 0.48 % at tt and at most 0.71 % (sf_hot). The extracted tt
-figures differ from those quoted in design review DR12 by 0.3 to 1.6 mV, most
-at 1.65 V. Removing the enable device and rebuilding the layout moved no
-step by more than 0.05 mV, since the bench reads the memories throughout.
+Over the 1.2 V range the spread is a gain error of at most 0.44 % (fast).
 
-For the hand figures, the channel of the 0.3/2 um switch holds
+For the hand figures, the channel of the 0.3/1 um switch holds
 W L Cox (V_GS - V_T) with its gate at vdd, and the overlap adds W C_ov times
-the full swing of ``st``. We split the channel charge evenly between the two
-ends, which is what a symmetric channel does on an edge that is fast against
-its own time constant. The charge lands on the whole hold node and reaches pix
-through the follower. The small runs of the test on the kit models at tt give:
+the full swing of ``st``. The test's runs on the kit models at tt give Cox
+3.74 fF/um2, W C_ov 0.10 to 0.11 fF, V_T 0.74, 0.87 and 0.99 V at the three
+stored levels, 46.8 fF on the hold node and a follower gain of 0.998. Splitting
+the channel charge evenly between the two ends gives the half split, an upper
+bound. A 10 ns fall is slow for this switch, which conducts for much of it and
+returns most of its charge to the stiff far side. Integrating that return over
+a linear fall (the switch-induced error model of Sheu and Hu) gives the second
+hand row, within 5 % of the schematic bench. The return grows with the
+overdrive, so the step no longer shrinks as the level rises, as it did with the
+2 um switch. The test holds the bench under the half split and within 10 % of
+the figure with return, and the bench and the hand figure must order the three
+levels alike.
 
-- Cox 3.81 fF/um2 and W C_ov 0.10 to 0.11 fF, from the switch's gate
-  capacitance on and off,
-- V_T 0.72, 0.86 and 0.98 V at the three stored levels as body bias,
-- 113.0 to 113.1 fF on the hold node, of which 112.5 fF is the cmim, and a
-  follower gain of 0.998.
-
-The bench lies under the half split, most at 1.05 V, where it reaches only
-63 % of it. A 10 ns fall is not fast for this switch. At 1.05 V it starts at
-about 17 kOhm and 1.9 ns on the hold node, and its gate needs 7 ns to reach
-threshold, so much of the charge returns to the stiff far side while the
-switch still conducts. Integrating that return over a linear fall (the
-switch-induced error model of Sheu and Hu) gives the second hand row, within
-1.5 % of the bench. The test holds the bench between 0.55 and 1 of the half
-split and within 10 % of the figure with return, both negative, and the step
-shrinking as the level rises. Taking the whole channel charge would give
--50.3, -35.2 and -20.6 mV.
-
-The same return explains the corners. Where the overdrive is large, the step
-is set by the fall rate rather than by the channel charge, so at fast and
-fs_cold, with a strong switch and 3.6 V on the strobe, 1.05 and 1.65 V step
-alike and the spread shrinks to 1.9 mV. The weak switch at slow and sf_hot
-returns less, and the spread grows to 8.5 mV. The extracted cell steps 0.6 to
-0.9 mV more than the schematic. Its wiring adds 5.8 fF from the hold node to
-quiet nets, but 0.10 fF runs from ``st`` along the channel and couples about
-2.9 mV of the swing at tt.
+The extracted cell steps 0.6 to 1.2 mV more than the schematic at tt. Its
+wiring adds 0.08 fF from ``st`` to the hold node, about 5.8 mV of the
+strobe's swing over the node, part of which the switch's own return takes
+back.
 
 The step matters to the rows that store through the memory.
 
-- The front end's pix rows (``pix_dark``, ``pix_full`` and ``pix_span``)
-  store with the sequencer's strobe edge (design review DR12), so they carry
-  the step. Both pix levels land 8 to 18 mV below what the memory tracked. A
-  level near 1.05 V loses up to 17.5 mV of its margin to the lower limit, and
-  one near 2.25 V gains 8 to 16 mV on the upper limit. The span changes by
-  the spread between its two levels, at most 8.5 mV against 0.8 V.
+- The front end's pix rows store with the sequencer's strobe edge, so they
+  carry the step. From stiff sources the three levels land 10 to 16 mV below
+  what the memory tracked. The span changes by the spread between its two levels, at most
+  5.3 mV against 0.8 V, and at slow, where the span is least, by 0.6 mV.
 - The pattern row fits a line through the eight written and read pairs, which
   takes up the common step and its linear spread alike. What remains is the
-  bow of the step across the range. The 1.65 V step lies 0.8 to 1.2 mV off
-  the line through the outer two at every corner, which leaves at most about
-  0.8 mV of residual against the 36 mV limit.
+  bow of the step across the range, the 1.65 V step against the line through
+  the outer two, 0.1 to 1.9 mV at the five corners against the 36 mV limit.
+
+Frame hold
+----------
+
+The reference chip keeps a pixel for 20 ms on about 40 fF with an error under
+4 % ("An SIMD Programmable Vision Chip with High-Speed Focal Plane Image
+Processing", section 4.2), and we print the same figure. The ``framehold`` bench is the droop bench run to 20.01 ms with
+the same six cases, and ``python -m jamloom.analysis.droop frame`` gives the
+largest change at pix from 1 us after the switch opens to 20 ms, in percent of
+the 1.2 V range. It sets ngspice's gmin to 1e-15 S and says so in the deck. A
+run at the default gmin of 1e-12 S gave the same figures at slow and sf_hot to
+five digits, so the drift is the devices' and not the simulator's. No row reads
+it. From ``signoff sim signoff/pe.toml framehold --corner
+tt,slow,fast,sf_hot,fs_cold`` on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - slow
+     - fast
+     - sf_hot
+     - fs_cold
+   * - frame hold (%)
+     - 0.13
+     - 1.70
+     - 0.25
+     - 3.10
+     - 0.12
+   * - frame hold (mV)
+     - 1.5
+     - 20.4
+     - 3.0
+     - 37.2
+     - 1.4
+
+At sf_hot the memory loses 3.1 % of the range in a frame, under the
+reference chip's 4 %. The first memory lost 1.31 % there on the schematic.
 
 Crossings and mismatch
 ----------------------
@@ -304,25 +489,35 @@ Every figure below comes from that command.
      - droop (mV)
    * - fast_hot
      - ff, 3.0 V, 85 C, bcs
-     - 0.331 nominal; 0.272 to 0.491 over 40 mismatch samples, sigma 0.0484
+     - 1.015 nominal; 0.778 to 1.777 over 40 mismatch samples, sigma 0.215
    * - slow_cold
      - ss, 3.0 V, -40 C, wcs
-     - 0.0027
+     - 0.0068
    * - slow_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 0.0515
+     - 0.122
    * - fast_wcs
      - ff, 3.6 V, -40 C, wcs
-     - 0.0036
+     - 0.0093
 
 The fast and hot crossing is the design review's worst case for a saturated
-pixel, which predicted 0.4 mV nominal and 0.7 mV at three sigma for a 2 um
-switch. Its worst sample stays 20 times under the limit.
+pixel. Its worst sample stays 5.6 times under the limit. The first memory
+read 0.331 mV there, and its worst sample 0.491 mV.
 
-At slow_bcs the same leakage as at slow lands on the smaller capacitor. The
-kit's cmim model gives 101 fF at bcs against 123.6 fF at wcs, which scales the
-0.0418 mV of slow to 0.051 mV, close to the 0.0515 mV the crossing reads.
-fast_wcs stays at a few microvolts, as fast does.
+At slow_bcs the same leakage as at slow lands on the smaller capacitor, 41.7
+against 50.8 fF, which scales the 0.103 mV of slow to 0.125 mV, close to the
+0.122 mV the crossing reads. fast_wcs stays at a few microvolts, as fast does.
+
+The frame hold does not hold up at the fast and hot crossing. ``signoff sim
+benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.7 % of the
+range (200 mV) on the extracted cell. On the schematic at that crossing, one
+run each with the store switch and plate changed by hand in a copy of the
+project, the 46 fF memory loses 17.9 % with a 1 um switch, 15.5 % with 1.5 um
+and 13.9 % with 2 um, and the first memory's 112 fF with 2 um lost 5.8 %. Most of
+the leakage there does not follow the switch length, and the loss follows
+the capacitance alone, so 4 % at that crossing would take about 160 fF with a
+2 um switch, three times the plan's hold capacitance. The item stays listed as
+``jamloom:memory:frame_hold_fast_hot``.
 
 Not covered yet
 ---------------
@@ -332,3 +527,4 @@ Not covered yet
   leaves the hold node is its row store_drive, met at every corner (front end
   note, section Store drive).
 - The cell has no LEF view yet (``jamloom:view:lef``).
+- The PE's ring, which the memory relies on for its guard, is not drawn yet.

@@ -23,7 +23,7 @@ Findings
      - pix follows VDD at 0.86 V per volt and a dark or bright pixel leaves vmid +/- 0.6 V at the fast and slow corners
      - serious
      - reset to ``vrst`` from the vmid reference, front-end load at a small overdrive; rows pix_dark, pix_full, pix_span
-     - the frontend bench of ``signoff/pe.toml`` on the PE's schematic, with vrst at 2.15 V: pix_dark 1.94 to 2.14 V, pix_full 1.11 to 1.30 V and pix_span 0.822 to 0.841 V over the five corners, all met (``signoff run signoff/pe.toml``), and met at the four crossings of ``make crossings``. The rows stay pending until the PE is laid out (``doc/frontend.rst``)
+     - the frontend bench of ``signoff/pe.toml`` on the PE's schematic, with vrst at 2.15 V: pix_dark 1.93 to 2.14 V, pix_full 1.11 to 1.30 V and pix_span 0.820 to 0.835 V over the five corners with the 46 fF memory, all met (``signoff run signoff/pe.toml``). The four crossings of ``make crossings`` met them with the 112 fF memory and have not been run with this one. The rows stay pending until the PE is laid out (``doc/frontend.rst``)
    * - DR2
      - a plain diode on the summing node leaves a 4 % residual at a +/- 18 % current swing, and a mis-sized diode does not move the window
      - serious
@@ -52,8 +52,8 @@ Findings
    * - DR7
      - a saturated pixel pulls the far side of a 0.3/0.45 um store switch to 0 V and the hold node droops 8.6 to 12.5 mV in 100 us
      - major
-     - store switch drawn 2 um long, hold capacitance of at least 100 fF; the bench runs each held level against the lowest and the highest far-side level
-     - the droop bench on the extracted am2 at every corner of ``signoff/pe.toml`` (row droop), and the hand calculation of the off-switch leakage in ``tests/test_droop_hand.py``. ``make crossings`` runs the droop bench at four crossings, and 40 mismatch samples at the fast and hot one give at most 0.49 mV (``doc/am2.rst``)
+     - the first memory drew the store switch 2 um long on 112 fF. The redrawn memory has a 1 um switch on 46 fF, since the leakage hardly follows the length down to 0.7 um (DR43, ``doc/am2.rst``, Sizing); the bench runs each held level against the lowest and the highest far-side level
+     - the droop bench on the extracted am2 at every corner of ``signoff/pe.toml`` (row droop), and the hand calculation of the off-switch leakage in ``tests/test_droop_hand.py``. ``make crossings`` runs the droop bench at four crossings, and 40 mismatch samples at the fast and hot one give at most 1.78 mV (``doc/am2.rst``)
    * - DR8
      - a dropped ring call takes its promise with it, and a refused unbalanced pattern crashes the build instead of failing the check
      - major
@@ -73,9 +73,9 @@ Findings
      - the span row has about 4 % of margin at tt, and every femtofarad on pd costs about 5 % of the swing
      - major
      - minimum devices on pd, the follower's gain measured at every corner first
-     - the front end keeps 0.47 fF of its own on pd. Its follower's gain is 0.831 to 0.850 over the five corners, so a plain follower with its body on vss serves. pix_span reads 0.822 V at slow, the worst corner, and 0.824 V at the slow_bcs crossing. ``tests/test_frontend.py`` holds the bench's span at tt against the photodiode swing times both followers' gains (``doc/frontend.rst``)
+     - the front end keeps 0.47 fF of its own on pd. Its follower's gain is 0.831 to 0.850 over the five corners, so a plain follower with its body on vss serves. pix_span reads 0.820 V at slow with the 46 fF memory, the worst corner; with the 112 fF memory it read 0.822 V there and 0.824 V at the slow_bcs crossing. ``tests/test_frontend.py`` holds the bench's span at tt against the photodiode swing times both followers' gains (``doc/frontend.rst``)
    * - DR12
-     - no row sees the pedestal of the 2 um store switch, -17.8 to -10.8 mV at tt
+     - no row sees the pedestal of the 2 um store switch, -17.8 to -10.8 mV at tt (the redrawn memory's 1 um switch on 46 fF steps by -10.1 to -16.2 mV over the five corners)
      - major
      - benches that store through the memory use the sequencer's 10 ns edges; the memory note gives the step at each corner beside a hand calculation
      - the holdstep bench on the extracted am2 at the five corners, and the hand calculation from channel and overlap charge with the return to the far side in ``tests/test_holdstep.py`` (``doc/am2.rst``). The frontend and drive benches store with 10 ns edges. The pattern bench is not built (``pe:spec:pattern``)
@@ -169,7 +169,7 @@ is built and meets it.
    * - 3
      - no store strobe width and no earlier memory content are stated, so a bench that starts the hold node at 0 V passes while a weak front end pull-down leaves image lag
      - the store bench presets each hold node to the opposite end of its range and writes with one 1 us strobe from a stiff source: the memory's own lag is at most 1.3e-6 mV at all five corners, so the switch is not the limit. The front end, which sets the pull-down, is not built
-     - the shortest store strobe is 1 us for the sequencer, the front end and every bench, and benches preset each hold node to the opposite end. The front end's pull-down must discharge the 112 fF hold capacitance over the 1.2 V store range well inside that strobe at every corner. Memory part met (row store_lag). Our row store_drive writes memory 1 from the front end with one 1 us strobe: at most 0.010 mV short over the five corners on the schematic. It first missed at sf_hot with 1.09 mV, because the unselected memory's follower floated and pulled the hold node through its gate. The follower is now always biased (``doc/am2.rst``). Met on the schematic
+     - the shortest store strobe is 1 us for the sequencer, the front end and every bench, and benches preset each hold node to the opposite end. The front end's pull-down must discharge the hold capacitance, now 46 fF, over the 1.2 V store range well inside that strobe at every corner. Memory part met (row store_lag). Our row store_drive writes memory 1 from the front end with one 1 us strobe: at most 0.010 mV short over the five corners on the schematic. It first missed at sf_hot with 1.09 mV, because the unselected memory's follower floated and pulled the hold node through its gate. The follower is now always biased (``doc/am2.rst``). Met on the schematic
    * - 4
      - the 2 uA load cannot carry four full-scale products, and the study's third gate omits window4
      - ``benches/review/load_linearity.sp``, the plan's example load (0.3/0.9 um diode over 0.3/14 um in triode, drawn as two 0.3/7 um devices), tt and ss: at 2 uA the straight-line residual over +/- 1.76 uA is 3.55 % at tt and 3.95 % at ss, 85 C, 3.0 V; 4 uA gives 2.90 % at tt but leaves the triode region at ss. The conductance at 2 uA is 3.5 uS at tt and 2.3 uS at ss, under 4.4 uS. The plan's 139 mV at +/- 0.44 uA came out as 127 mV. The fit is computed in the probe's control script, which has no tests of its own. The case holds
@@ -269,6 +269,11 @@ Nothing here eases a row.
      - minor
      - the section is corrected
      - fixed
+   * - DR43
+     - the PE's MIM no longer fits over a smaller A2U, and droop reads 0.07 mV at 112 fF, about 140 times under its limit
+     - major
+     - hold capacitors of 40 to 60 fF sized by the pedestal, kT/C and the pix rows; the memory's part is built, the A2U's part belongs to its third round
+     - the memory: ``make sizing`` chose a 1 um switch on a 5.5 um plate, 46.3 fF typical and 41.7 to 50.8 fF over the capacitor corners; the redrawn am2 measures 77.3 um2 from LVS against our row am2_area of 80 um2, and droop (at most 0.196 mV), store_lag and the pix rows hold at every corner (``signoff run signoff/pe.toml``, ``doc/am2.rst``). The A2U's zero stores and the PE's MIM sum are open with the A2U
 
 The reviewer found these held: the switch order at the release (an extra
 5 to 20 ns on azb moves the residue by under 6 uV), start-up with 1, 20 and

@@ -8,7 +8,7 @@ memory 1 has stored the level and put it back out, so its figures carry the
 memory's hold step and read path as well. With a plain follower on vss it
 meets pix_dark, pix_full and pix_span at all five corners of
 ``signoff/pe.toml`` on the schematic. Our own row store_drive is met at all
-five, at most 0.010 mV against 1 mV, since the memory's read follower is now
+five, at most 0.0041 mV against 1 mV, since the memory's read follower is now
 biased whether or not the memory is read (see Store drive).
 
 Circuit
@@ -169,52 +169,52 @@ the same figures.
      - fs_cold
      - limit
    * - pix_dark (V)
-     - 2.0400
-     - 1.9975
-     - 2.0800
-     - 1.9379
-     - 2.1409
+     - 2.0334
+     - 1.9920
+     - 2.0772
+     - 1.9322
+     - 2.1359
      - 1.05 to 2.25
    * - pix_full (V)
-     - 1.2067
-     - 1.1752
-     - 1.2386
-     - 1.1128
-     - 1.3013
+     - 1.2053
+     - 1.1719
+     - 1.2423
+     - 1.1103
+     - 1.3027
      - 1.05 to 2.25
    * - pix_span (V)
-     - 0.8334
-     - 0.8223
-     - 0.8415
-     - 0.8251
-     - 0.8397
+     - 0.8281
+     - 0.8201
+     - 0.8350
+     - 0.8219
+     - 0.8332
      - at least 0.8
    * - store_drive (mV)
-     - 0.0055
-     - 0.0100
-     - 0.0029
-     - 0.0077
-     - 0.0056
+     - 0.0021
+     - 0.0005
+     - 0.0003
+     - 0.0037
+     - 0.0041
      - at most 1
    * - short_close_mv, no row (mV)
-     - 0.0055
-     - 0.0100
-     - 0.0029
-     - 0.0077
-     - 0.0056
+     - 0.0021
+     - 0.0005
+     - 0.0003
+     - 0.0037
+     - 0.0041
      -
 
 The worst margins are these.
 
-- pix_span at slow, 0.8223 V, 22.3 mV (2.8 %) above the row.
-- pix_dark at fs_cold, 2.1409 V, 109 mV under 2.25 V.
-- pix_full at sf_hot, 1.1128 V, 63 mV over 1.05 V.
-- store_drive at slow, 0.0100 mV, a hundredth of the row.
+- pix_span at slow, 0.8201 V, 20.1 mV (2.5 %) above the row.
+- pix_dark at fs_cold, 2.1359 V, 114 mV under 2.25 V.
+- pix_full at sf_hot, 1.1103 V, 60 mV over 1.05 V.
+- store_drive at fs_cold, 0.0041 mV, a 240th of the row.
 
 Besides the two gains, pix carries the memory's hold step, which the bench's
 record ``frontend.txt`` shows on the hold nodes at tt. When the store switch
-opens, the hold node steps by -17.1 mV for the dark level and -29.0 mV for
-the full one, which adds 12.0 mV to the span. Both steps are larger than
+opens, the hold node steps by -23.7 mV for the dark level and -31.1 mV for
+the full one, which adds 7.5 mV to the span. Both steps are larger than
 those of the holdstep bench, which stores from stiff sources (analog memory
 note, section Hold step). When ``rd1`` rises, the hold nodes now move by less
 than 0.01 mV.
@@ -224,8 +224,9 @@ selected. When ``rd1`` rose, the current source pulled that output up and
 lifted the hold node through the follower's gate, by 35.2 mV for the dark
 level and 18.4 mV for the full one at tt. Against what the same commands
 gave with the first memory, the dark levels now lie 28 to 32 mV lower, the
-full levels 12 to 18 mV lower and the span 11 to 17 mV smaller. The margin
-of the span at slow shrinks from 37.7 mV to 22.3 mV.
+full levels 12 to 18 mV lower and the span 11 to 17 mV smaller, all with the
+112 fF memory. The margin of the span at slow shrank from 37.7 mV to
+22.3 mV, and the 46 fF memory leaves 20.1 mV.
 
 Store drive
 -----------
@@ -239,9 +240,11 @@ The figure is the worse difference of the two hold nodes 1 us after the
 close, as the memory's store_lag row reads it. ``rd1`` stays low, as for a
 memory written while the other one is read.
 
-The front end writes in time at every corner. Writing up is the worse
-direction, at most 0.010 mV at slow, and writing down ends about 0.002 mV
-or less from its 20 us copy. 20 ns after the close, once the switch is off, the
+The front end writes in time at every corner, at most 0.0041 mV short at
+fs_cold with the 46 fF memory. With the 112 fF memory writing up was the
+worse direction, at most 0.010 mV at slow, and writing down ended about
+0.002 mV or less from its 20 us copy; the rest of this paragraph was taken
+with that memory and has not been run again. 20 ns after the close, once the switch is off, the
 figure (short_close_mv) already agrees with the one 1 us later within
 0.0001 mV, so nothing moves the hold node after the store. With ``rd1`` held
 high through the store (``signoff sim signoff/pe.toml drive --corner
@@ -269,18 +272,18 @@ Hand calculation
 ``tests/test_frontend.py`` computes the span at tt by hand and compares it
 with the bench. The photodiode swings by 200 pA x 100 us / 20 fF = 1.0 V.
 The gains from the two DC runs above are 0.8410 and 0.9984, which gives
-0.8397 V. The bench reads 0.8334 V, 0.75 % less, and the test holds the
+0.8397 V. The bench reads 0.8281 V, 1.4 % less, and the test holds the
 ratio within 0.9 to 1.1. The front end's own 0.46 fF on pd takes about
 19 mV from the span and the memory's hold step of the last section adds
-12.0 mV. Together that is 6.9 mV, where the bench lies 6.3 mV under the hand
+7.5 mV. Together that is 11.5 mV, where the bench lies 11.6 mV under the hand
 figure.
 
 The same file also compares the drive figure with ngspice's own measure of
 the hold nodes at the same instant. With the 1 us strobe, writing down at
 sf_hot now ends 2e-5 mV from its copy, below what the printed measure
 resolves, so that case stays in the file as an expected failure. The
-comparison runs with a 200 ns strobe at sf_hot instead, which leaves writing
-down 0.654 mV short, and the two agree within 2 % (0.6544 mV both).
+comparison runs with a 75 ns strobe at sf_hot instead, which leaves writing
+down 3.08 mV short on the 46 fF memory, and the two agree within 2 % (3.078 and 3.079 mV).
 
 Crossings
 ---------
@@ -299,37 +302,37 @@ four crossings of the operating range, kept in
      - pix_span (V)
    * - slow_cold
      - ss, 3.0 V, -40 C, wcs
-     - 2.0740
-     - 1.2422
-     - 0.8318
+     - 2.0685
+     - 1.2412
+     - 0.8273
    * - fast_hot
      - ff, 3.0 V, 85 C, bcs
-     - 1.9874
-     - 1.1568
-     - 0.8307
+     - 1.9813
+     - 1.1562
+     - 0.8251
    * - slow_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 1.9951
-     - 1.1709
-     - 0.8242
+     - 1.9887
+     - 1.1685
+     - 0.8203
    * - fast_wcs
      - ff, 3.6 V, -40 C, wcs
-     - 2.0838
-     - 1.2429
-     - 0.8409
+     - 2.0802
+     - 1.2446
+     - 0.8356
 
 All three rows are met at every crossing, and none of the crossings is
-worse than the five corners. The least span is 0.8242 V at slow_bcs, 24 mV
-above the row, against 0.8223 V at slow. The highest dark level is 2.0838 V
-at fast_wcs and the lowest full level 1.1568 V at fast_hot, 166 mV and
-107 mV inside the window. The skewed corners stay the limit for the two
+worse than the five corners. The least span is 0.8203 V at slow_bcs, 20 mV
+above the row, against 0.8201 V at slow. The highest dark level is 2.0802 V
+at fast_wcs and the lowest full level 1.1562 V at fast_hot, 170 mV and
+106 mV inside the window. The skewed corners stay the limit for the two
 levels, since only there do the two followers shift pix in the same sense.
 
 Not covered yet
 ---------------
 
 - The front end has no layout. At slow the span loses about 40 mV per
-  femtofarad on pd and keeps 22.3 mV of margin, so wiring and the
+  femtofarad on pd and keeps 20.1 mV of margin, so wiring and the
   photodiode's own connection must stay under about 0.5 fF beside the 20 fF
   model, or the row is lost there.
 - No mismatch run of the front end yet.

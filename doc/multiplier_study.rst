@@ -433,9 +433,11 @@ Area
 The study's estimate sums the kit's PCell boxes at the schematic sizes:
 708 um2 for 67 transistors, against 271 um2 for
 attempt 3's 44, and 320 um2 for the four capacitors, which go
-over the transistors. With two memories at the 193.6 um2 that LVS gives for
-am2, the PE comes to about 1096 um2 before the front end and wiring,
-against the 600 um2 row. The amplifiers (4/4 um inputs, 1/8 um mirrors) and
+over the transistors. With two memories at the 193.6 um2 that LVS gave for
+the first am2, the PE came to about 1096 um2 before the front end and wiring,
+against the 600 um2 row. The redrawn am2 takes 77.3 um2 (analog memory note),
+which brings the estimate to about 863 um2; the study prints it with the
+memory's area from ``jamloom/study.py``. The amplifiers (4/4 um inputs, 1/8 um mirrors) and
 the output path's matched devices take most of it.
 
 Hand analysis of the gain

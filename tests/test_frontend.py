@@ -350,5 +350,5 @@ def test_drive_against_ngspice_own_measure(tmp_path):
 
 
 def test_short_strobe_drive_against_ngspice_own_measure(tmp_path):
-    # A 200 ns strobe leaves writing down about 0.65 mV short at sf_hot, near the row's limit.
-    second_measure(tmp_path, "sf_hot", tshort="200n")
+    # A 75 ns strobe leaves writing down about 3.1 mV short at sf_hot on the 46 fF hold capacitor.
+    second_measure(tmp_path, "sf_hot", tshort="75n")

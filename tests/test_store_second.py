@@ -3,7 +3,7 @@ from simulate import corner, deck, ngspice, value
 from jamloom.analysis import store
 
 # write strobe short enough that the lag is large and easy to read
-STROBE = 15e-9
+STROBE = 6e-9
 
 
 def test_lag_against_ngspice_own_measure(tmp_path):
