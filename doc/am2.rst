@@ -238,14 +238,22 @@ PCells' own shapes. The two n-wells, on ``out`` and on vdd, lie 2.14 um apart
 across the channel, more than the kit's 1.8 um between wells of different
 nets.
 
-The cell measures 9.93 um by 7.78 um, 77.3 um2 from LVS in the sign-off run
+Inside the rows the active areas sit closer than in the primitives: 0.45 um
+between like devices and 0.5 um beside a tap. Each gap keeps the Metal1 space
+between a via pad and the neighbouring riser, and the tap's gap keeps the
+PMOS run's pSD off the ntap's contacts. The upper row is moved left to start
+where the lower one does. A first draw with the primitives' gaps measured
+9.93 um by 7.78 um, 77.3 um2.
+
+The cell measures 9.03 um by 7.78 um, 70.3 um2 from LVS in the sign-off run
 of ``signoff/pe.toml``, against our row am2_area of 80 um2. DRC, LVS and
-extraction pass there, with 12.6 fF of wiring capacitance. The first cell
+extraction pass there, with 12.5 fF of wiring capacitance. The first cell
 took 193.6 um2. The plan's goal of 60 um2 is printed as the stretch row
 am2_area_goal and stays open. The read row sets the width (two switches, the
-current source and the vdd well's 1 um tap in a row), and a smaller cell
-would need the current source turned on its side or the wells shared with the
-front end.
+current source and the vdd well's 1 um tap in a row) and the 2 um follower
+most of the height. Drawing the follower as two 1 um fingers would take about
+1 um off the height and add about 1.3 um to the store row, which would bring
+the cell near 61 um2; the row code places single fingers only.
 
 Results
 -------
@@ -265,23 +273,23 @@ own rows.
      - fs_cold
      - limit
    * - droop (mV)
-     - 0.00593
-     - 0.103
-     - 0.00804
-     - 0.196
-     - 0.00680
+     - 0.0111
+     - 0.106
+     - 0.00796
+     - 0.200
+     - 0.00691
      - at most 10
    * - store_lag (mV)
-     - 3.4e-5
-     - 4.0e-6
+     - 3.8e-5
+     - 4.1e-6
      - 5.2e-5
-     - 2.0e-6
-     - 1.1e-5
+     - 1.9e-6
+     - 1.3e-5
      - at most 1
 
 Droop at tt, fast and fs_cold is a few microvolts. At slow and sf_hot the
 leakage of the off store switch into a far side at 0 V dominates. Against the
-first memory, droop at sf_hot rose from 0.071 to 0.196 mV, a little more than
+first memory, droop at sf_hot rose from 0.071 to 0.200 mV, a little more than
 the ratio of the capacitors, 2.4.
 
 The store level that gives a pix target moves with the follower's
@@ -359,30 +367,30 @@ from ``tests/test_holdstep.py``.
      - 2.25 V (mV)
      - spread (mV)
    * - tt
-     - -12.55
-     - -14.98
-     - -15.39
-     - -2.84
+     - -12.45
+     - -14.84
+     - -15.23
+     - -2.77
    * - slow
-     - -12.43
-     - -13.88
-     - -11.85
-     - 0.58
+     - -12.34
+     - -13.76
+     - -11.71
+     - 0.63
    * - fast
-     - -10.85
-     - -13.80
-     - -16.16
-     - -5.31
+     - -10.76
+     - -13.67
+     - -15.98
+     - -5.22
    * - sf_hot
-     - -13.43
-     - -14.86
-     - -12.54
-     - 0.88
+     - -13.32
+     - -14.72
+     - -12.39
+     - 0.94
    * - fs_cold
-     - -10.14
-     - -12.51
-     - -14.64
-     - -4.50
+     - -10.06
+     - -12.39
+     - -14.48
+     - -4.42
    * - tt, schematic
      - -11.94
      - -14.05
@@ -416,9 +424,9 @@ overdrive, so the step no longer shrinks as the level rises, as it did with the
 the figure with return, and the bench and the hand figure must order the three
 levels alike.
 
-The extracted cell steps 0.6 to 1.2 mV more than the schematic at tt. Its
-wiring adds 0.08 fF from ``st`` to the hold node, about 5.8 mV of the
-strobe's swing over the node, part of which the switch's own return takes
+The extracted cell steps 0.5 to 1.0 mV more than the schematic at tt. Its
+wiring adds 0.08 fF from ``st`` to the hold node, about 5.6 mV of the
+strobe's swing over the node, most of which the switch's own return takes
 back.
 
 The step matters to the rows that store through the memory.
@@ -426,7 +434,7 @@ The step matters to the rows that store through the memory.
 - The front end's pix rows store with the sequencer's strobe edge, so they
   carry the step. From stiff sources the three levels land 10 to 16 mV below
   what the memory tracked. The span changes by the spread between its two levels, at most
-  5.3 mV against 0.8 V, and at slow, where the span is least, by 0.6 mV.
+  5.2 mV against 0.8 V, and at slow, where the span is least, by 0.6 mV.
 - The pattern row fits a line through the eight written and read pairs, which
   takes up the common step and its linear spread alike. What remains is the
   bow of the step across the range, the 1.65 V step against the line through
@@ -456,19 +464,19 @@ tt,slow,fast,sf_hot,fs_cold`` on the extracted cell:
      - sf_hot
      - fs_cold
    * - frame hold (%)
+     - 0.14
+     - 1.83
      - 0.13
-     - 1.70
-     - 0.25
-     - 3.10
-     - 0.12
+     - 3.24
+     - 0.15
    * - frame hold (mV)
+     - 1.7
+     - 21.9
      - 1.5
-     - 20.4
-     - 3.0
-     - 37.2
-     - 1.4
+     - 38.9
+     - 1.8
 
-At sf_hot the memory loses 3.1 % of the range in a frame, under the
+At sf_hot the memory loses 3.2 % of the range in a frame, under the
 reference chip's 4 %. The first memory lost 1.31 % there on the schematic.
 
 Crossings and mismatch
@@ -489,28 +497,28 @@ Every figure below comes from that command.
      - droop (mV)
    * - fast_hot
      - ff, 3.0 V, 85 C, bcs
-     - 1.015 nominal; 0.778 to 1.777 over 40 mismatch samples, sigma 0.215
+     - 1.018 nominal; 0.856 to 2.005 over 40 mismatch samples, sigma 0.262
    * - slow_cold
      - ss, 3.0 V, -40 C, wcs
-     - 0.0068
+     - 0.0056
    * - slow_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 0.122
+     - 0.126
    * - fast_wcs
      - ff, 3.6 V, -40 C, wcs
-     - 0.0093
+     - 0.0071
 
 The fast and hot crossing is the design review's worst case for a saturated
-pixel. Its worst sample stays 5.6 times under the limit. The first memory
+pixel. Its worst sample stays 5 times under the limit. The first memory
 read 0.331 mV there, and its worst sample 0.491 mV.
 
 At slow_bcs the same leakage as at slow lands on the smaller capacitor, 41.7
-against 50.8 fF, which scales the 0.103 mV of slow to 0.125 mV, close to the
-0.122 mV the crossing reads. fast_wcs stays at a few microvolts, as fast does.
+against 50.8 fF, which scales the 0.106 mV of slow to 0.129 mV, close to the
+0.126 mV the crossing reads. fast_wcs stays at a few microvolts, as fast does.
 
 The frame hold does not hold up at the fast and hot crossing. ``signoff sim
-benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.7 % of the
-range (200 mV) on the extracted cell. On the schematic at that crossing, one
+benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.8 % of the
+range (201 mV) on the extracted cell. On the schematic at that crossing, one
 run each with the store switch and plate changed by hand in a copy of the
 project, the 46 fF memory loses 17.9 % with a 1 um switch, 15.5 % with 1.5 um
 and 13.9 % with 2 um, and the first memory's 112 fF with 2 um lost 5.8 %. Most of

@@ -435,8 +435,8 @@ The study's estimate sums the kit's PCell boxes at the schematic sizes:
 attempt 3's 44, and 320 um2 for the four capacitors, which go
 over the transistors. With two memories at the 193.6 um2 that LVS gave for
 the first am2, the PE came to about 1096 um2 before the front end and wiring,
-against the 600 um2 row. The redrawn am2 takes 77.3 um2 (analog memory note),
-which brings the estimate to about 863 um2; the study prints it with the
+against the 600 um2 row. The redrawn am2 takes 70.3 um2 (analog memory note),
+which brings the estimate to about 849 um2; the study prints it with the
 memory's area from ``jamloom/study.py``. The amplifiers (4/4 um inputs, 1/8 um mirrors) and
 the output path's matched devices take most of it.
 

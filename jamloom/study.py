@@ -21,7 +21,7 @@ ZEROED = ROOT / "benches" / "a2u"
 MEMORY = ROOT / "schematics" / "am2.spice"
 
 # um2 of the memory from LVS of the landed am2 (signoff run signoff/pe.toml)
-MEMORY_AREA = 77.3
+MEMORY_AREA = 70.3
 
 
 class StudyError(Exception):

@@ -31,6 +31,10 @@ PORTS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]
 
 # um
 PTAP_SIZE = 0.45
+
+# Gaps between active areas inside the rows, closer than the primitives' own; each keeps the Metal1 space
+# between a via pad and a neighbouring riser, and the implant and well rules of its pair of neighbours.
+SPACING = {"same": 0.45, "tap": 0.5}
 LANDING_GAP = 1.2
 PIN_PITCH = 0.42
 DIRECT_RISE = 0.15
@@ -80,7 +84,7 @@ def upper_row(canvas, placed):
     from jamloom.layout.draw import Canvas
 
     upper = Canvas(canvas.layout, canvas.layout.create_cell(f"{canvas.cell.name}_read"))
-    terminals, wells = row.place(upper, placed)
+    terminals, wells = row.place(upper, placed, spacing=SPACING)
     return upper, terminals, wells
 
 
@@ -91,10 +95,15 @@ def plan(canvas, circuit, reach=()):
     n-wells and the cell's left edge. reach holds (net, x) points of the lower group that a track must
     extend to without a riser there.
     """
-    lower_terminals, lower_wells = row.place(canvas, slots(circuit, LOWER))
+    lower_terminals, lower_wells = row.place(canvas, slots(circuit, LOWER), spacing=SPACING)
     upper, upper_terminals, upper_wells = upper_row(canvas, slots(circuit, UPPER))
     rules = canvas.rules
-    left = min(canvas.cell.dbbox().left, upper.cell.dbbox().left)
+
+    # The upper row starts where the lower one does.
+    left = canvas.cell.dbbox().left
+    shift = snap(left - upper.cell.dbbox().left)
+    upper_terminals = [(net, x + shift, top) for net, x, top in upper_terminals]
+    upper_wells = [(w[0] + shift, w[1], w[2] + shift, w[3]) for w in upper_wells]
     reached = [(net, left + x, 0.0) for net, x in reach]
 
     # DIRECT PORTS
@@ -125,7 +134,7 @@ def plan(canvas, circuit, reach=()):
     # Mirrored about the x axis; a terminal's top in the row's own cell becomes its bottom here.
     reach = max(top for _, _, top in upper_terminals)
     base = channel_top + row.CHANNEL_CLEARANCE + reach
-    canvas.cell.insert(db.DCellInstArray(upper.cell.cell_index(), db.DCplxTrans(1.0, 0.0, True, 0.0, base)))
+    canvas.cell.insert(db.DCellInstArray(upper.cell.cell_index(), db.DCplxTrans(1.0, 0.0, True, shift, base)))
     risers = [(net, x, top) for net, x, top in lower_routed]
     risers += [(net, x, base - top) for net, x, top in upper_routed]
     ends = [(net, x, top, 1) for net, x, top in lower_terminals if net in direct]

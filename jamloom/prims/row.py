@@ -55,8 +55,12 @@ def _kind(slot):
     return slot.kind if isinstance(slot, Finger) else slot.well
 
 
-def place(canvas, slots, x0=0.0):
-    """Draws the slots left to right on one baseline; returns the terminals as (net, x, top) and the n-well boxes."""
+def place(canvas, slots, x0=0.0, spacing=None):
+    """Draws the slots left to right on one baseline; returns the terminals as (net, x, top) and the n-well boxes.
+
+    spacing may replace the gaps between active areas, keyed same, tap and across.
+    """
+    gaps = {"same": SAME_KIND, "tap": TAP_SPACE, "across": ACROSS_WELL} | (spacing or {})
     terminals, wells, x, previous = [], [], x0, None
     drawn, placed, tapped = [], [], False
     for slot in slots:
@@ -68,7 +72,7 @@ def place(canvas, slots, x0=0.0):
             previous = None
         kind = _kind(slot)
         if previous is not None:
-            x += ACROSS_WELL if kind != previous else TAP_SPACE if isinstance(slot, Tap) or tapped else SAME_KIND
+            x += gaps["across"] if kind != previous else gaps["tap"] if isinstance(slot, Tap) or tapped else gaps["same"]
         tapped = isinstance(slot, Tap)
         draw = _finger if isinstance(slot, Finger) else _tap
         active, outline = draw(canvas, slot, x, terminals)
