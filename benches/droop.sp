@@ -39,6 +39,8 @@ cl165hi pix_165_hi 0 20f
 cl225lo pix_225_lo 0 20f
 cl225hi pix_225_hi 0 20f
 
+* gmin stays at ngspice's default of 1e-12 S; the framehold bench, run at 1e-15 S and at the
+* default, reads the held node alike to five digits.
 .options reltol=1e-4
 
 .control

@@ -31,6 +31,8 @@ cl105 pix_105 0 20f
 cl165 pix_165 0 20f
 cl225 pix_225 0 20f
 
+* gmin stays at ngspice's default of 1e-12 S; the framehold bench, run at 1e-15 S and at the
+* default, reads the held node alike to five digits.
 .options reltol=1e-4
 
 .control

@@ -35,6 +35,8 @@ cupref pix_up_ref 0 20f
 cdownlag pix_down_lag 0 20f
 cdownref pix_down_ref 0 20f
 
+* gmin stays at ngspice's default of 1e-12 S; the framehold bench, run at 1e-15 S and at the
+* default, reads the held node alike to five digits.
 .options reltol=1e-4
 
 .control

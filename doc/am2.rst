@@ -251,8 +251,8 @@ extraction pass there, with 12.5 fF of wiring capacitance. The first cell
 took 193.6 um2. The plan's goal of 60 um2 is printed as the stretch row
 am2_area_goal and stays open. The read row sets the width (two switches, the
 current source and the vdd well's 1 um tap in a row) and the 2 um follower
-most of the height. Drawing the follower as two 1 um fingers would take about
-1 um off the height and add about 1.3 um to the store row, which would bring
+most of the height. By our estimate from the PCells' sizes, drawing the
+follower as two 1 um fingers would take about 1 um off the height and add about 1.3 um to the store row, which would bring
 the cell near 61 um2; the row code places single fingers only.
 
 Results
@@ -519,8 +519,8 @@ against 50.8 fF, which scales the 0.106 mV of slow to 0.129 mV, close to the
 The frame hold does not hold up at the fast and hot crossing. ``signoff sim
 benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.8 % of the
 range (201 mV) on the extracted cell. On the schematic at that crossing, one
-run each with the store switch and plate changed by hand in a copy of the
-project, the 46 fF memory loses 17.9 % with a 1 um switch, 15.5 % with 1.5 um
+run each in a copy of the project whose schematic had the store switch and
+plate rewritten, the 46 fF memory loses 17.9 % with a 1 um switch, 15.5 % with 1.5 um
 and 13.9 % with 2 um, and the first memory's 112 fF with 2 um lost 5.8 %. Most of
 the leakage there does not follow the switch length, and the loss follows
 the capacitance alone, so 4 % at that crossing would take about 160 fF with a

@@ -140,50 +140,6 @@ def track_width(rules):
     return rules["via_size"] + 2 * rules["via_enclosure"]
 
 
-def channel(canvas, terminals, bottom, ports=(), gap=0.6):
-    """Left-edge channel routing: one Metal2 track segment per net, Metal1 risers from each terminal."""
-    rules = canvas.rules
-    width = track_width(rules)
-    pitch = width + rules["mx_space"]
-    spans = {}
-    for net, x, _ in terminals:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    for net in ports:
-        if net not in spans:
-            raise ValueError(f"port {net} has no terminal in the row")
-    for net, (low, high) in spans.items():
-        if high - low < 1.0:
-            middle = (low + high) / 2
-            spans[net] = (middle - 0.5, middle + 0.5)
-    rows, tracks = [], {}
-    for net in sorted(spans, key=lambda name: spans[name]):
-        low, high = spans[net]
-        for index, end in enumerate(rows):
-            if end + gap < low:
-                rows[index] = high
-                break
-        else:
-            index = len(rows)
-            rows.append(high)
-        y = bottom + index * pitch + width / 2
-        tracks[net] = Track(net, y, low - 0.15, high + 0.15)
-    for track in tracks.values():
-        canvas.hwire("Metal2", track.left, track.right, track.y, width)
-    for net, x, top in terminals:
-        track = tracks[net]
-        canvas.vwire("Metal1", x, top - 0.1, track.y, rules["m1_width"])
-        canvas.via(1, x, track.y, lower="y", upper="x")
-    for net in ports:
-        track = tracks[net]
-        canvas.label("Metal2", net, (track.left + track.right) / 2, track.y)
-    height = len(rows) * pitch
-    return tracks, bottom + height
-
-
-# TWO ROWS ON ONE CHANNEL
-# The upper row is drawn in a cell of its own and placed mirrored, so its terminals face down into the channel.
-
 def pack(spans, gap=0.6):
     """Left-edge packing of net spans onto track rows; returns net -> row index and the number of rows."""
     rows, index_of = [], {}
@@ -211,6 +167,33 @@ def spans_of(terminals, least=1.0):
             spans[net] = (middle - least / 2, middle + least / 2)
     return spans
 
+
+def channel(canvas, terminals, bottom, ports=(), gap=0.6):
+    """Left-edge channel routing: one Metal2 track segment per net, Metal1 risers from each terminal."""
+    rules = canvas.rules
+    width = track_width(rules)
+    pitch = width + rules["mx_space"]
+    spans = spans_of(terminals)
+    for net in ports:
+        if net not in spans:
+            raise ValueError(f"port {net} has no terminal in the row")
+    levels, count = pack(spans, gap)
+    tracks = {net: Track(net, bottom + levels[net] * pitch + width / 2, low - 0.15, high + 0.15)
+              for net, (low, high) in spans.items()}
+    for track in tracks.values():
+        canvas.hwire("Metal2", track.left, track.right, track.y, width)
+    for net, x, top in terminals:
+        track = tracks[net]
+        canvas.vwire("Metal1", x, top - 0.1, track.y, rules["m1_width"])
+        canvas.via(1, x, track.y, lower="y", upper="x")
+    for net in ports:
+        track = tracks[net]
+        canvas.label("Metal2", net, (track.left + track.right) / 2, track.y)
+    return tracks, bottom + count * pitch
+
+
+# TWO ROWS ON ONE CHANNEL
+# The upper row is drawn in a cell of its own and placed mirrored, so its terminals face down into the channel.
 
 def stacked_levels(lower, upper, gap=0.6):
     """Track rows for two facing rows: nets of the lower row alone first, shared nets next, the upper row's last.

@@ -68,18 +68,20 @@ machine load falls on it as well.
 
 | command | median | ratio to klayout one_pcell.py |
 | --- | --- | --- |
-| klayout one_pcell.py | 3.43 s | 1.00 |
-| jamloom pair | 0.77 s | 0.22 |
-| jamloom mirror | 0.79 s | 0.23 |
-| jamloom caparray | 0.97 s | 0.28 |
-| jamloom ring | 0.78 s | 0.23 |
-| klayout build.py cell=am2 | 3.65 s | 1.06 |
+| klayout one_pcell.py | 4.76 s | 1.00 |
+| jamloom pair | 1.13 s | 0.24 |
+| jamloom mirror | 1.12 s | 0.24 |
+| jamloom caparray | 1.12 s | 0.24 |
+| jamloom ring | 1.11 s | 0.23 |
+| klayout build.py cell=am2 | 4.85 s | 1.02 |
 
 The figures are from one run of
-`taskset -c 0 .venv/bin/python benches/speed.py --runs 5` on the am2 layout
-of commit baf48f7. Most of the baseline is KLayout's own start, so am2 comes
-out close to it and the primitives, which start the package's interpreter
-instead, well below it. A change to the memory's layout needs a new run.
+`taskset -c 3 .venv/bin/python benches/speed.py --runs 5` on the two-row am2
+of commit 34f4f0b, while another job held two other cores. Most of the
+baseline is KLayout's own start, so am2 comes out close to it and the
+primitives, which start the package's interpreter instead, well below it. An
+earlier run, on a busy machine, gave 3.43 s for the baseline and the single-row
+am2 at 1.06 of it. A change to the memory's layout needs a new run.
 
 ## Characterising a cell
 
