@@ -26,9 +26,6 @@ UPPER = [
 ]
 CAPACITOR = "xhold"
 
-# Ports leave the bottom edge on Metal3.
-PORTS = ["in", "st", "rd", "rdb", "vbp", "pix", "vdd", "vss"]
-
 # um
 PTAP_SIZE = 0.45
 
@@ -111,7 +108,7 @@ def plan(canvas, circuit, reach=()):
     count = {}
     for net, _, _ in lower_terminals + upper_terminals + reached:
         count[net] = count.get(net, 0) + 1
-    direct = {net for net in PORTS if count.get(net) == 1}
+    direct = {net for net in circuit.ports if count.get(net) == 1}
     lower_routed = [terminal for terminal in lower_terminals if terminal[0] not in direct]
     upper_routed = [terminal for terminal in upper_terminals if terminal[0] not in direct]
 
@@ -177,7 +174,7 @@ def direct_pins(canvas, ends, edge, hold):
     return columns
 
 
-def pins(canvas, tracks, edge, blocked, taken):
+def pins(canvas, ports, tracks, edge, blocked, taken):
     """Each port on a track drops from it to the bottom edge on Metal3 and is labelled there.
 
     Columns keep one Metal3 pitch from each other and from the columns already taken, and more from the
@@ -187,7 +184,7 @@ def pins(canvas, tracks, edge, blocked, taken):
     width = row.track_width(rules)
     clearance = (PAD + width) / 2 + rules["mx_space"]
     columns = {}
-    for net in sorted(tracks.keys() & set(PORTS), key=lambda name: (tracks[name].left, tracks[name].right)):
+    for net in sorted(tracks.keys() & set(ports), key=lambda name: (tracks[name].left, tracks[name].right)):
         track = tracks[net]
         x = snap(track.left + width)
         used = list(taken) + list(columns.values())
@@ -236,8 +233,12 @@ def draw(canvas, path=SCHEMATIC):
     canvas.box("TopMetal1", placed.bbox("TopMetal1")[2] - 2 * strap, hold.y - strap, landing, hold.y + strap)
 
     # PORTS
+    # Every port of the subcircuit leaves the bottom edge on Metal3.
     columns = direct_pins(canvas, ends, edge, hold)
-    columns |= pins(canvas, tracks, edge, blocked=[landing], taken=columns.values())
+    columns |= pins(canvas, circuit.ports, tracks, edge, blocked=[landing], taken=columns.values())
+    missing = set(circuit.ports) - set(columns)
+    if missing:
+        raise schematic.SchematicError(f"ports {', '.join(sorted(missing))} have no terminal in the rows")
 
     # HOLD SHIELD
     # A Metal4 plane on vss over the hold track, so that no line of the PE's Metal4 passes over it; it
