@@ -218,17 +218,21 @@ one channel of Metal2 tracks.
 - The plate sits over both rows from the cell's left edge. Its top plate comes
   down through TopVia1 onto a Metal5 island to the right of the bottom plate,
   and a via stack takes it to the hold track.
-- A Metal4 plane on vss lies over the hold track, so no line of the PE's
-  Metal4 can pass over it, and a row of three Via4 ties the bottom plate to
-  that plane. The vss port's Metal3 meets the plane through one Via3.
+- Planes on vss in Metal3 and Metal4 lie over the hold track, so neither the
+  PE's block wiring in Metal3 nor its global lines in Metal4 can pass over it.
+  The Metal3 plane is part of the vss port's column, one Via3 ties the Metal4
+  plane to it, and a row of three Via4 ties the bottom plate to the Metal4
+  plane. No other port's column crosses the planes, which the generator
+  checks.
 
 The cell has no guard ring of its own. A 0.45 um ptap in the store row ties
 the substrate, and the PE's ring is to close round both memories and the front
-end. ``jamloom/blocks/layout.toml`` lists the two planes, the bottom plate on
-vss under the MIM and the Metal4 plane over the Metal2 of ``hold``, which the
-layout names with a text label only, so LVS still sees it as an inner net.
-``make layout-checks`` holds both. A slot through the Metal4 plane or its
-loss fails the check, as ``tests/test_checks.py`` shows.
+end. ``jamloom/blocks/layout.toml`` lists three planes, the bottom plate on vss
+under the MIM and the Metal3 and Metal4 planes over the Metal2 of ``hold``,
+which the layout names with a text label only, so LVS still sees it as an
+inner net. ``make layout-checks`` holds all three. A slot through either
+shield or the loss of the Metal4 one fails the check, as
+``tests/test_checks.py`` shows.
 
 The devices, taps and capacitor are the kit's PCells. Besides wires, vias,
 the shield and labels, our code draws the poly landing of each gate contact

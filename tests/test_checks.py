@@ -303,12 +303,13 @@ def test_slot_in_plane_leaves_the_mim_uncovered(signed, tmp_path, capsys):
 
 
 # SHIELDS: PLANE OVER ONE NET
-# The hold track of am2 runs in Metal2 from x = 2.6 um under a Metal4 shield on vss, and climbs through
-# Metal4 at its landing near x = 7.6 um.
+# The hold track of am2 runs in Metal2 under shields on vss in Metal3 and Metal4, and climbs through
+# both at its landing near x = 7 um.
 def test_am2_shield_covers_hold(signed, capsys):
     status, lines, _ = checked(shields, BLOCKS, signed["am2"], capsys=capsys)
     assert status == 0
-    assert lines == ["pass: am2: Metal5 plane on vss covers the MIM; Metal4 plane on vss covers the Metal2 of hold"]
+    assert lines == ["pass: am2: Metal5 plane on vss covers the MIM; Metal3 plane on vss covers the Metal2 of hold; "
+                     "Metal4 plane on vss covers the Metal2 of hold"]
 
 
 def test_slot_in_the_shield_uncovers_hold(signed, tmp_path, capsys):
@@ -319,6 +320,17 @@ def test_slot_in_the_shield_uncovers_hold(signed, tmp_path, capsys):
     assert lines == [
         "fail: am2: Metal4 plane on vss is not on vss: its Metal4 under the Metal2 of hold carries no label",
         "fail: am2: Metal4 plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
+    ]
+
+
+def test_slot_in_the_metal3_shield_uncovers_hold(signed, tmp_path, capsys):
+    # The same slot in the Metal3 plane; the Metal4 plane above still covers the track
+    slotted = erase(signed["am2"], tmp_path / "am2.gds", ["Metal3"], db.DBox(5.5, -10.0, 6.1, 20.0))
+    status, lines, _ = checked(shields, BLOCKS, slotted, capsys=capsys)
+    assert status == 1
+    assert lines == [
+        "fail: am2: Metal3 plane on vss is not on vss: its Metal3 under the Metal2 of hold carries no label",
+        "fail: am2: Metal3 plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
     ]
 
 
@@ -337,7 +349,8 @@ def test_shielded_net_without_label_fails(signed, tmp_path, capsys):
     table = edited(tmp_path, BLOCKS, "am2", 'of = "hold"', 'of = "nolabel"')
     status, lines, _ = checked(shields, table, signed["am2"], capsys=capsys)
     assert status == 1
-    assert lines == ["fail: am2: Metal4 plane on vss: no net is labelled nolabel"]
+    assert lines == ["fail: am2: Metal3 plane on vss: no net is labelled nolabel",
+                     "fail: am2: Metal4 plane on vss: no net is labelled nolabel"]
 
 
 # BROKEN INPUTS
@@ -394,7 +407,7 @@ def test_table_reader_keeps_entries():
 def test_table_reader_keeps_the_shielded_net():
     planes = read_table(BLOCKS)["am2"].planes
     assert [(plane.layer, plane.under, plane.of) for plane in planes] == [
-        ("Metal5", "MIM", ""), ("Metal4", "Metal2", "hold")]
+        ("Metal5", "MIM", ""), ("Metal3", "Metal2", "hold"), ("Metal4", "Metal2", "hold")]
 
 
 @pytest.mark.parametrize("name, message", [

@@ -25,6 +25,7 @@ UPPER = [
     ("ntap", "vdd"),
 ]
 CAPACITOR = "xhold"
+SHIELD_NET = "vss"
 
 # um
 PTAP_SIZE = 0.45
@@ -157,10 +158,12 @@ def direct_pins(canvas, ends, edge, hold):
 
         # Metal2 landing at its least area, kept out of the channel: along the row above the channel,
         # upward below it, where the lower row's gates leave room.
+        # The hold shield overhangs the track by one Metal3 space and keeps another from other nets.
         column = x
-        if sense < 0 and hold.left - width / 2 < x < hold.right + width / 2:
-            column = snap(hold.left - width / 2 - 0.005)
-            while any(abs(column - other) < PIN_PITCH for other in columns.values()):
+        clear = hold.left - 2 * rules["mx_space"] - width / 2
+        if sense < 0 and clear - 0.005 < x < hold.right + width / 2:
+            column = snap(clear - 0.005)
+            while any(abs(column - other) < PIN_PITCH for other, _ in columns.values()):
                 column = snap(column - rules["via_size"] / 2)
             canvas.hwire("Metal2", column - width / 2, x + width / 2, y, width)
         elif sense < 0:
@@ -170,26 +173,33 @@ def direct_pins(canvas, ends, edge, hold):
         canvas.via(2, column, y, lower="x", upper="y")
         canvas.vwire("Metal3", column, edge, y, width)
         canvas.label("Metal3", net, column, edge + 0.1)
-        columns[net] = column
+        columns[net] = (column, y)
     return columns
 
 
-def pins(canvas, ports, tracks, edge, blocked, taken):
+def pins(canvas, ports, tracks, edge, blocked, taken, shield):
     """Each port on a track drops from it to the bottom edge on Metal3 and is labelled there.
 
     Columns keep one Metal3 pitch from each other and from the columns already taken, and more from the
-    blocked ones, where a via stack passes through Metal3.
+    blocked ones, where a via stack passes through Metal3. A port on a track above the hold shield keeps
+    clear of it, since the shield is vss in Metal3.
     """
     rules = canvas.rules
     width = row.track_width(rules)
     clearance = (PAD + width) / 2 + rules["mx_space"]
+    reach = rules["mx_space"] + width / 2
+
+    def crosses(net, x, track):
+        return (net != SHIELD_NET and track.y > shield[1]
+                and shield[0] - reach < x < shield[2] + reach)
+
     columns = {}
     for net in sorted(tracks.keys() & set(ports), key=lambda name: (tracks[name].left, tracks[name].right)):
         track = tracks[net]
         x = snap(track.left + width)
-        used = list(taken) + list(columns.values())
+        used = list(taken) + [column for column, _ in columns.values()]
         while (any(abs(x - other) < clearance for other in blocked)
-               or any(abs(x - other) < PIN_PITCH for other in used)):
+               or any(abs(x - other) < PIN_PITCH for other in used) or crosses(net, x, track)):
             x = snap(x + rules["via_size"] / 2)
         if x > track.right - width:
             # Lengthen the track to the right where its level is free there.
@@ -198,7 +208,7 @@ def pins(canvas, ports, tracks, edge, blocked, taken):
                 raise schematic.SchematicError(f"port {net} finds no free column on its track")
             canvas.hwire("Metal2", track.right - width, x + width, track.y, width)
             track.right = x + width
-        columns[net] = x
+        columns[net] = (x, track.y)
         canvas.via(2, x, track.y, lower="x", upper="y")
         canvas.vwire("Metal3", x, edge, track.y, width)
         canvas.label("Metal3", net, x, edge + 0.1)
@@ -232,33 +242,42 @@ def draw(canvas, path=SCHEMATIC):
     strap = canvas.rules["tm1_width"] / 2
     canvas.box("TopMetal1", placed.bbox("TopMetal1")[2] - 2 * strap, hold.y - strap, landing, hold.y + strap)
 
+    # HOLD SHIELD
+    # Planes on vss in Metal3 and Metal4 over the hold track, so that no line of the PE's block wiring or
+    # global lines passes over it. They stop short of the landing, where hold climbs through both, and the
+    # Metal3 plane is part of the vss port's column; no other port's column may cross them.
+    rules = canvas.rules
+    width = row.track_width(rules)
+    margin = rules["mx_space"]
+    shield = (hold.left - margin, hold.y - width / 2 - margin, landing - PAD / 2 - margin, hold.y + width / 2 + margin)
+
     # PORTS
     # Every port of the subcircuit leaves the bottom edge on Metal3.
-    columns = direct_pins(canvas, ends, edge, hold)
-    columns |= pins(canvas, circuit.ports, tracks, edge, blocked=[landing], taken=columns.values())
+    stubs = direct_pins(canvas, ends, edge, hold)
+    stubs |= pins(canvas, circuit.ports, tracks, edge, blocked=[landing], taken=[x for x, _ in stubs.values()],
+                  shield=shield)
+    columns = {net: x for net, (x, _) in stubs.items()}
     missing = set(circuit.ports) - set(columns)
     if missing:
         raise schematic.SchematicError(f"ports {', '.join(sorted(missing))} have no terminal in the rows")
 
-    # HOLD SHIELD
-    # A Metal4 plane on vss over the hold track, so that no line of the PE's Metal4 passes over it; it
-    # stops short of the landing, where hold climbs through Metal4, and meets the vss port's Metal3.
-    rules = canvas.rules
-    width = row.track_width(rules)
-    margin = rules["mx_space"]
-    shield_right = landing - PAD / 2 - rules["mx_space"]
-    canvas.box("Metal4", hold.left - margin, hold.y - width / 2 - margin, shield_right,
-               hold.y + width / 2 + margin)
-    if not hold.left < columns["vss"] < shield_right:
-        raise schematic.SchematicError("the vss port does not pass under the hold shield")
-    canvas.via(3, columns["vss"], hold.y, lower="y", upper="x")
+    # SHIELD IN PLACE
+    if not shield[0] < columns[SHIELD_NET] < shield[2]:
+        raise schematic.SchematicError(f"the {SHIELD_NET} port does not pass under the hold shield")
+    for net, (column, top) in stubs.items():
+        beside = shield[0] - margin - width / 2 < column < shield[2] + margin + width / 2
+        if net != SHIELD_NET and beside and top + width / 2 + margin > shield[1]:
+            raise schematic.SchematicError(f"the {net} port crosses the hold shield")
+    for metal in ("Metal3", "Metal4"):
+        canvas.box(metal, *shield)
+    canvas.via(3, columns[SHIELD_NET], hold.y, lower="y", upper="x")
 
     # BOTTOM PLATE TO VSS
     # The shield ties the plate above it through a row of Via4 where both overlap.
     plate = placed.bbox("Metal5")
-    reach = min(shield_right, plate[2]) - hold.left
+    reach = min(shield[2], plate[2]) - hold.left
     cuts = max(1, int((reach - 2 * margin) // (rules["via_size"] + rules["via_space"])))
-    canvas.via_array(4, snap((hold.left + min(shield_right, plate[2])) / 2), hold.y, min(cuts, 3), 1)
+    canvas.via_array(4, snap((hold.left + min(shield[2], plate[2])) / 2), hold.y, min(cuts, 3), 1)
     return circuit
 
 
