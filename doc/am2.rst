@@ -251,7 +251,7 @@ where the lower one does. A first draw with the primitives' gaps measured
 
 The cell measures 9.03 um by 7.78 um, 70.3 um2 from LVS in the sign-off run
 of ``signoff/pe.toml``, against our row am2_area of 80 um2. DRC, LVS and
-extraction pass there, with 12.5 fF of wiring capacitance. The first cell
+extraction pass there, with 13.4 fF of wiring capacitance. The first cell
 took 193.6 um2. The plan's goal of 60 um2 is printed as the stretch row
 am2_area_goal and stays open. The read row sets the width (two switches, the
 current source and the vdd well's 1 um tap in a row) and the 2 um follower
@@ -277,23 +277,23 @@ own rows.
      - fs_cold
      - limit
    * - droop (mV)
-     - 0.0111
-     - 0.106
-     - 0.00796
-     - 0.200
-     - 0.00691
+     - 0.00828
+     - 0.103
+     - 0.00847
+     - 0.196
+     - 0.00720
      - at most 10
    * - store_lag (mV)
-     - 3.8e-5
-     - 4.1e-6
+     - 4.4e-5
+     - 7.7e-6
+     - 7.6e-6
+     - 2.2e-6
      - 5.2e-5
-     - 1.9e-6
-     - 1.3e-5
      - at most 1
 
 Droop at tt, fast and fs_cold is a few microvolts. At slow and sf_hot the
 leakage of the off store switch into a far side at 0 V dominates. Against the
-first memory, droop at sf_hot rose from 0.071 to 0.200 mV, a little more than
+first memory, droop at sf_hot rose from 0.071 to 0.196 mV, a little more than
 the ratio of the capacitors, 2.4.
 
 The store level that gives a pix target moves with the follower's
@@ -371,30 +371,30 @@ from ``tests/test_holdstep.py``.
      - 2.25 V (mV)
      - spread (mV)
    * - tt
-     - -12.45
-     - -14.84
-     - -15.23
-     - -2.77
+     - -12.42
+     - -14.79
+     - -15.15
+     - -2.74
    * - slow
-     - -12.34
-     - -13.76
-     - -11.71
-     - 0.63
+     - -12.30
+     - -13.71
+     - -11.65
+     - 0.65
    * - fast
-     - -10.76
-     - -13.67
-     - -15.98
-     - -5.22
+     - -10.72
+     - -13.62
+     - -15.91
+     - -5.19
    * - sf_hot
-     - -13.32
-     - -14.72
-     - -12.39
-     - 0.94
+     - -13.28
+     - -14.67
+     - -12.32
+     - 0.96
    * - fs_cold
-     - -10.06
-     - -12.39
-     - -14.48
-     - -4.42
+     - -10.03
+     - -12.35
+     - -14.42
+     - -4.39
    * - tt, schematic
      - -11.94
      - -14.05
@@ -411,7 +411,7 @@ from ``tests/test_holdstep.py``.
      - -13.73
      - -1.80
 
-Over the 1.2 V range the spread is a gain error of at most 0.44 % (fast).
+Over the 1.2 V range the spread is a gain error of at most 0.43 % (fast).
 
 For the hand figures, the channel of the 0.3/1 um switch holds
 W L Cox (V_GS - V_T) with its gate at vdd, and the overlap adds W C_ov times
@@ -428,7 +428,7 @@ overdrive, so the step no longer shrinks as the level rises, as it did with the
 the figure with return, and the bench and the hand figure must order the three
 levels alike.
 
-The extracted cell steps 0.5 to 1.0 mV more than the schematic at tt. Its
+The extracted cell steps 0.5 to 0.9 mV more than the schematic at tt. Its
 wiring adds 0.08 fF from ``st`` to the hold node, about 5.6 mV of the
 strobe's swing over the node, most of which the switch's own return takes
 back.
@@ -438,7 +438,7 @@ The step matters to the rows that store through the memory.
 - The front end's pix rows store with the sequencer's strobe edge, so they
   carry the step. From stiff sources the three levels land 10 to 16 mV below
   what the memory tracked. The span changes by the spread between its two levels, at most
-  5.2 mV against 0.8 V, and at slow, where the span is least, by 0.6 mV.
+  5.2 mV against 0.8 V, and at slow, where the span is least, by 0.7 mV.
 - The pattern row fits a line through the eight written and read pairs, which
   takes up the common step and its linear spread alike. What remains is the
   bow of the step across the range, the 1.65 V step against the line through
@@ -468,17 +468,17 @@ tt,slow,fast,sf_hot,fs_cold`` on the extracted cell:
      - sf_hot
      - fs_cold
    * - frame hold (%)
-     - 0.14
-     - 1.83
-     - 0.13
-     - 3.24
-     - 0.15
+     - 0.10
+     - 1.76
+     - 0.17
+     - 3.16
+     - 0.11
    * - frame hold (mV)
-     - 1.7
-     - 21.9
-     - 1.5
-     - 38.9
-     - 1.8
+     - 1.2
+     - 21.1
+     - 2.0
+     - 37.9
+     - 1.3
 
 At sf_hot the memory loses 3.2 % of the range in a frame, under the
 reference chip's 4 %. The first memory lost 1.31 % there on the schematic.
@@ -501,28 +501,28 @@ Every figure below comes from that command.
      - droop (mV)
    * - fast_hot
      - ff, 3.0 V, 85 C, bcs
-     - 1.018 nominal; 0.856 to 2.005 over 40 mismatch samples, sigma 0.262
+     - 1.010 nominal; 0.851 to 1.995 over 40 mismatch samples, sigma 0.261
    * - slow_cold
      - ss, 3.0 V, -40 C, wcs
-     - 0.0056
+     - 0.0075
    * - slow_bcs
      - ss, 3.0 V, 85 C, bcs
-     - 0.126
+     - 0.122
    * - fast_wcs
      - ff, 3.6 V, -40 C, wcs
-     - 0.0071
+     - 0.0083
 
 The fast and hot crossing is the design review's worst case for a saturated
 pixel. Its worst sample stays 5 times under the limit. The first memory
 read 0.331 mV there, and its worst sample 0.491 mV.
 
 At slow_bcs the same leakage as at slow lands on the smaller capacitor, 41.7
-against 50.8 fF, which scales the 0.106 mV of slow to 0.129 mV, close to the
-0.126 mV the crossing reads. fast_wcs stays at a few microvolts, as fast does.
+against 50.8 fF, which scales the 0.103 mV of slow to 0.125 mV, close to the
+0.122 mV the crossing reads. fast_wcs stays at a few microvolts, as fast does.
 
 The frame hold does not hold up at the fast and hot crossing. ``signoff sim
-benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.8 % of the
-range (201 mV) on the extracted cell. On the schematic at that crossing, one
+benches/crossings/pe.toml framehold --corner fast_hot`` reads 16.6 % of the
+range (200 mV) on the extracted cell. On the schematic at that crossing, one
 run each in a copy of the project whose schematic had the store switch and
 plate rewritten, the 46 fF memory loses 17.9 % with a 1 um switch, 15.5 % with 1.5 um
 and 13.9 % with 2 um, and the first memory's 112 fF with 2 um lost 5.8 %. Most of

@@ -53,7 +53,7 @@ Findings
      - a saturated pixel pulls the far side of a 0.3/0.45 um store switch to 0 V and the hold node droops 8.6 to 12.5 mV in 100 us
      - major
      - the first memory drew the store switch 2 um long on 112 fF. The redrawn memory has a 1 um switch on 46 fF, since the leakage hardly follows the length down to 0.7 um (DR43, ``doc/am2.rst``, Sizing); the bench runs each held level against the lowest and the highest far-side level
-     - the droop bench on the extracted am2 at every corner of ``signoff/pe.toml`` (row droop), and the hand calculation of the off-switch leakage in ``tests/test_droop_hand.py``. ``make crossings`` runs the droop bench at four crossings, and 40 mismatch samples at the fast and hot one give at most 2.01 mV (``doc/am2.rst``)
+     - the droop bench on the extracted am2 at every corner of ``signoff/pe.toml`` (row droop), and the hand calculation of the off-switch leakage in ``tests/test_droop_hand.py``. ``make crossings`` runs the droop bench at four crossings, and 40 mismatch samples at the fast and hot one give at most 2.00 mV (``doc/am2.rst``)
    * - DR8
      - a dropped ring call takes its promise with it, and a refused unbalanced pattern crashes the build instead of failing the check
      - major
@@ -273,7 +273,7 @@ Nothing here eases a row.
      - the PE's MIM no longer fits over a smaller A2U, and droop reads 0.07 mV at 112 fF, about 140 times under its limit
      - major
      - hold capacitors of 40 to 60 fF sized by the pedestal, kT/C and the pix rows; the memory's part is built, the A2U's part belongs to its third round
-     - the memory: ``make sizing`` chose a 1 um switch on a 5.5 um plate, 46.3 fF typical and 41.7 to 50.8 fF over the capacitor corners; the redrawn am2 measures 70.3 um2 from LVS against our row am2_area of 80 um2, and droop (at most 0.200 mV), store_lag and the pix rows hold at every corner (``signoff run signoff/pe.toml``, ``doc/am2.rst``). The A2U's zero stores and the PE's MIM sum are open with the A2U
+     - the memory: ``make sizing`` chose a 1 um switch on a 5.5 um plate, 46.3 fF typical and 41.7 to 50.8 fF over the capacitor corners; the redrawn am2 measures 70.3 um2 from LVS against our row am2_area of 80 um2, and droop (at most 0.196 mV), store_lag and the pix rows hold at every corner (``signoff run signoff/pe.toml``, ``doc/am2.rst``). The A2U's zero stores and the PE's MIM sum are open with the A2U
 
 The reviewer found these held: the switch order at the release (an extra
 5 to 20 ns on azb moves the residue by under 6 uV), start-up with 1, 20 and
