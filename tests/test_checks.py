@@ -312,25 +312,16 @@ def test_am2_shield_covers_hold(signed, capsys):
                      "Metal4 plane on vss covers the Metal2 of hold"]
 
 
-def test_slot_in_the_shield_uncovers_hold(signed, tmp_path, capsys):
-    # 0.6 um of the 0.21 um wide track; the shield right of the slot loses its tie to vss
-    slotted = erase(signed["am2"], tmp_path / "am2.gds", ["Metal4"], db.DBox(5.5, -10.0, 6.1, 20.0))
+@pytest.mark.parametrize("metal", ["Metal3", "Metal4"])
+def test_slot_in_a_shield_uncovers_hold(signed, tmp_path, capsys, metal):
+    # 0.6 um of the 0.21 um wide track; the shield right of the slot loses its tie to vss, and the
+    # other shield still covers the track
+    slotted = erase(signed["am2"], tmp_path / "am2.gds", [metal], db.DBox(5.5, -10.0, 6.1, 20.0))
     status, lines, _ = checked(shields, BLOCKS, slotted, capsys=capsys)
     assert status == 1
     assert lines == [
-        "fail: am2: Metal4 plane on vss is not on vss: its Metal4 under the Metal2 of hold carries no label",
-        "fail: am2: Metal4 plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
-    ]
-
-
-def test_slot_in_the_metal3_shield_uncovers_hold(signed, tmp_path, capsys):
-    # The same slot in the Metal3 plane; the Metal4 plane above still covers the track
-    slotted = erase(signed["am2"], tmp_path / "am2.gds", ["Metal3"], db.DBox(5.5, -10.0, 6.1, 20.0))
-    status, lines, _ = checked(shields, BLOCKS, slotted, capsys=capsys)
-    assert status == 1
-    assert lines == [
-        "fail: am2: Metal3 plane on vss is not on vss: its Metal3 under the Metal2 of hold carries no label",
-        "fail: am2: Metal3 plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
+        f"fail: am2: {metal} plane on vss is not on vss: its {metal} under the Metal2 of hold carries no label",
+        f"fail: am2: {metal} plane on vss does not cover the Metal2 of hold: 0.126 um2 of it lies outside the plane",
     ]
 
 
