@@ -106,10 +106,10 @@ def plan(canvas, circuit, reach=()):
 
     # DIRECT PORTS
     # A port with one terminal needs no track; it leaves on Metal3 from beside its terminal.
-    count = {}
+    uses = {}
     for net, _, _ in lower_terminals + upper_terminals + reached:
-        count[net] = count.get(net, 0) + 1
-    direct = {net for net in circuit.ports if count.get(net) == 1}
+        uses[net] = uses.get(net, 0) + 1
+    direct = {net for net in circuit.ports if uses.get(net) == 1}
     lower_routed = [terminal for terminal in lower_terminals if terminal[0] not in direct]
     upper_routed = [terminal for terminal in upper_terminals if terminal[0] not in direct]
 
@@ -124,8 +124,7 @@ def plan(canvas, circuit, reach=()):
     if clash:
         raise schematic.SchematicError(f"the risers of {clash[0]} and {clash[1]} meet in the channel")
     bottom = max(top for _, _, top in lower_terminals) + row.CHANNEL_CLEARANCE
-    tracks = {net: row.Track(net, bottom + levels[net] * pitch + pad / 2, low - 0.15, high + 0.15)
-              for net, (low, high) in spans.items()}
+    tracks = row.tracks_at(spans, levels, bottom + pad / 2, pitch)
     channel_top = bottom + (count - 1) * pitch + pad
 
     # UPPER ROW IN PLACE
@@ -157,8 +156,8 @@ def direct_pins(canvas, ends, edge, hold):
         canvas.via(1, x, y, lower="y", upper="x")
 
         # Metal2 landing at its least area, kept out of the channel: along the row above the channel,
-        # upward below it, where the lower row's gates leave room.
-        # The hold shield overhangs the track by one Metal3 space and keeps another from other nets.
+        # upward below it, where the lower row's gates leave room. A jog clears the hold shield, which
+        # overhangs the track by one Metal3 space and keeps another from other nets.
         column = x
         clear = hold.left - 2 * rules["mx_space"] - width / 2
         if sense < 0 and clear - 0.005 < x < hold.right + width / 2:
@@ -187,11 +186,6 @@ def pins(canvas, ports, tracks, edge, blocked, taken, shield):
     rules = canvas.rules
     width = row.track_width(rules)
     clearance = (PAD + width) / 2 + rules["mx_space"]
-    reach = rules["mx_space"] + width / 2
-
-    def crosses(net, x, track):
-        return (net != SHIELD_NET and track.y > shield[1]
-                and shield[0] - reach < x < shield[2] + reach)
 
     columns = {}
     for net in sorted(tracks.keys() & set(ports), key=lambda name: (tracks[name].left, tracks[name].right)):
@@ -199,7 +193,8 @@ def pins(canvas, ports, tracks, edge, blocked, taken, shield):
         x = snap(track.left + width)
         used = list(taken) + [column for column, _ in columns.values()]
         while (any(abs(x - other) < clearance for other in blocked)
-               or any(abs(x - other) < PIN_PITCH for other in used) or crosses(net, x, track)):
+               or any(abs(x - other) < PIN_PITCH for other in used)
+               or crosses_shield(rules, shield, net, x, track.y)):
             x = snap(x + rules["via_size"] / 2)
         if x > track.right - width:
             # Lengthen the track to the right where its level is free there.
@@ -213,6 +208,14 @@ def pins(canvas, ports, tracks, edge, blocked, taken, shield):
         canvas.vwire("Metal3", x, edge, track.y, width)
         canvas.label("Metal3", net, x, edge + 0.1)
     return columns
+
+
+def crosses_shield(rules, shield, net, column, top):
+    """Whether a port's Metal3, from the bottom edge up to top, comes within a Metal3 space of the hold shield."""
+    width = row.track_width(rules)
+    reach = rules["mx_space"] + width / 2
+    beside = shield[0] - reach < column < shield[2] + reach
+    return net != SHIELD_NET and beside and top + reach > shield[1]
 
 
 def draw(canvas, path=SCHEMATIC):
@@ -265,8 +268,7 @@ def draw(canvas, path=SCHEMATIC):
     if not shield[0] < columns[SHIELD_NET] < shield[2]:
         raise schematic.SchematicError(f"the {SHIELD_NET} port does not pass under the hold shield")
     for net, (column, top) in stubs.items():
-        beside = shield[0] - margin - width / 2 < column < shield[2] + margin + width / 2
-        if net != SHIELD_NET and beside and top + width / 2 + margin > shield[1]:
+        if crosses_shield(rules, shield, net, column, top):
             raise schematic.SchematicError(f"the {net} port crosses the hold shield")
     for metal in ("Metal3", "Metal4"):
         canvas.box(metal, *shield)

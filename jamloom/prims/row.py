@@ -168,6 +168,11 @@ def spans_of(terminals, least=1.0):
     return spans
 
 
+def tracks_at(spans, levels, first, pitch):
+    """A track for each net, on its level above the first track's centre line, a little past its span."""
+    return {net: Track(net, first + levels[net] * pitch, low - 0.15, high + 0.15) for net, (low, high) in spans.items()}
+
+
 def channel(canvas, terminals, bottom, ports=(), gap=0.6):
     """Left-edge channel routing: one Metal2 track segment per net, Metal1 risers from each terminal."""
     rules = canvas.rules
@@ -178,8 +183,7 @@ def channel(canvas, terminals, bottom, ports=(), gap=0.6):
         if net not in spans:
             raise ValueError(f"port {net} has no terminal in the row")
     levels, count = pack(spans, gap)
-    tracks = {net: Track(net, bottom + levels[net] * pitch + width / 2, low - 0.15, high + 0.15)
-              for net, (low, high) in spans.items()}
+    tracks = tracks_at(spans, levels, bottom + width / 2, pitch)
     for track in tracks.values():
         canvas.hwire("Metal2", track.left, track.right, track.y, width)
     for net, x, top in terminals:

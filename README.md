@@ -68,20 +68,20 @@ machine load falls on it as well.
 
 | command | median | ratio to klayout one_pcell.py |
 | --- | --- | --- |
-| klayout one_pcell.py | 4.76 s | 1.00 |
-| jamloom pair | 1.13 s | 0.24 |
-| jamloom mirror | 1.12 s | 0.24 |
-| jamloom caparray | 1.12 s | 0.24 |
-| jamloom ring | 1.11 s | 0.23 |
-| klayout build.py cell=am2 | 4.85 s | 1.02 |
+| klayout one_pcell.py | 3.83 s | 1.00 |
+| jamloom pair | 1.06 s | 0.28 |
+| jamloom mirror | 0.83 s | 0.22 |
+| jamloom caparray | 1.15 s | 0.30 |
+| jamloom ring | 1.09 s | 0.29 |
+| klayout build.py cell=am2 | 3.80 s | 0.99 |
 
 The figures are from one run of
-`taskset -c 3 .venv/bin/python benches/speed.py --runs 5` on the two-row am2
-of commit 34f4f0b, while another job held two other cores. Most of the
+`taskset -c 3 .venv/bin/python benches/speed.py --runs 5` on the shielded
+two-row am2 of commit bb6361e, with no other job of ours running. Most of the
 baseline is KLayout's own start, so am2 comes out close to it and the
-primitives, which start the package's interpreter instead, well below it. An
-earlier run, on a busy machine, gave 3.43 s for the baseline and the single-row
-am2 at 1.06 of it. A change to the memory's layout needs a new run.
+primitives, which start the package's interpreter instead, well below it.
+Earlier runs gave 1.06 for the single-row am2 and 1.02 for the first two-row
+draw, each on a busy machine. A change to the memory's layout needs a new run.
 
 ## Characterising a cell
 
