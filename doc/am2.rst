@@ -67,7 +67,7 @@ section Store drive, gives the figures before and after.
      - 3.0 to 3.6 V and 0 V; vss also ties the substrate, the bottom plate and the hold shield
    * - vbp
      - input
-     - follower current bias; the benches take it from a 1/2 um PMOS diode fed with 1 uA
+     - follower current bias; the memory's benches take it from a 1/2 um PMOS diode fed with 1 uA
    * - st
      - input
      - store strobe, high to track

@@ -33,7 +33,7 @@ Findings
      - triode devices at 0.12 uA of full-scale product current need 36 to 54 um lengths and break the area row
      - serious
      - 0.45 to 1 uA of full-scale product current, area estimate before layout
-     - the study's area estimate: the chosen pair is 0.3/3 um at 479 to 1201 nA of full-scale product current. The zeroed A2U's 67 transistors take 708 um2 of PCell boxes and its four capacitors 320 um2 over them, and the PE comes to about 1096 um2 with two memories before the front end (``jamloom:budget:area``). ``pe:spec:area`` stays pending until the PE is laid out
+     - the study's area estimate: the chosen pair is 0.3/3 um at 479 to 1201 nA of full-scale product current. The zeroed A2U's 67 transistors take 708 um2 of PCell boxes and its four capacitors 320 um2 over them, and the PE comes to about 849 um2 with two memories before the front end, so this A2U misses the 600 um2 row (``jamloom:budget:area``, ``pe:spec:area``)
    * - DR4
      - a drain-level offset of 5 mV in the triode pair gives 19.1 dB, not 25 dB, on the two-tone row
      - serious
@@ -93,7 +93,7 @@ Findings
      - a triode A2U with regulated virtual grounds needs about 40 devices and 29 to 71 uA, and the PE exceeds 600 um2
      - major
      - capacitors stacked over the A2U, few shared devices, the area estimate before layout
-     - the study's area estimate, 708 um2 of PCell boxes for the zeroed A2U's 67 transistors and about 1096 um2 for the PE with two memories. iq reads 59.9 to 146.0 uA over the five corners on the schematic (stretch row, ``jamloom:stretch:iq``). The area rows wait for the PE layout (``pe:spec:area``)
+     - the study's area estimate, 708 um2 of PCell boxes for the zeroed A2U's 67 transistors and about 849 um2 for the PE with two memories, over the 600 um2 row (``pe:spec:area``). iq reads 59.9 to 146.0 uA over the five corners on the schematic (stretch row, ``jamloom:stretch:iq``)
 
    * - DR16
      - the landed A2U's output follows its summing-node difference 18.5 times, and its amplifiers' 12.4 mV of offset read 318 mV
@@ -260,7 +260,7 @@ Nothing here eases a row.
      - none
      - open (``jamloom:review:noise``)
    * - DR37
-     - a 2 us zero leaves 3.4 to 6.4 mV; a zero during a 100 us supply ramp stores nonsense
+     - at power-up a zero shorter than 10 us fails, and a zero during a 100 us supply ramp stores nonsense. After a settled zero, a 5 us refresh settles
      - minor
      - the zero runs for 10 us, after the supply has settled, in every bench and in the note
      - rule for the sequencer (``jamloom:review:az_edge``)
@@ -274,6 +274,11 @@ Nothing here eases a row.
      - major
      - hold capacitors of 40 to 60 fF sized by the pedestal, kT/C and the pix rows; the memory's part is built, the A2U's part belongs to its third round
      - the memory: ``make sizing`` chose a 1 um switch on a 5.5 um plate, 46.3 fF typical and 41.7 to 50.8 fF over the capacitor corners; the redrawn am2 measures 70.3 um2 from LVS against our row am2_area of 80 um2, and droop (at most 0.196 mV), store_lag and the pix rows hold at every corner (``signoff run signoff/pe.toml``, ``doc/am2.rst``). The A2U's zero stores and the PE's MIM sum are open with the A2U
+   * - DR52
+     - the notes claimed offset at every corner, though it fails at the fast and hot crossing, named no PE vbp diode, overstated the zero's margin and gave no area estimate
+     - minor
+     - notes and pending rows corrected
+     - open (``pe:spec:offset``, ``pe:spec:area``)
 
 The reviewer found these held: the switch order at the release (an extra
 5 to 20 ns on azb moves the residue by under 6 uV), start-up with 1, 20 and

@@ -122,7 +122,7 @@ window grid and fit at tt, fast, slow and the slow and cold crossing (ss,
      - triode pair
      - zeroed nodes, the load's standing current from the difference of the two sinks, two replicas, an output path sized for offset, 20 fF on each amplifier's output (chosen)
      - gate 2 at fast, slow and the slow and cold crossing; whole A2U: window 1.0 V at slow and sf_hot, window4 1.1 V at four corners, pixel_offset 13.3 mV
-     - Offset, swing, two-tone and settle are met at every corner. The window's wall at slow and sf_hot is the attenuator's cubic term with the dividers' gates at vdd = 3.0 V: the same netlist at 3.3 V reads 1.2 V there.
+     - Swing, two-tone and settle are met at the five corners of ``signoff/pe.toml`` and offset at tt. Offset fails at the fast and hot crossing. The window's wall at slow and sf_hot is the attenuator's cubic term with the dividers' gates at vdd = 3.0 V: the same netlist at 3.3 V reads 1.2 V there.
 
 The figures of attempts 4 to 7 come from the zeroed benches of
 ``benches/a2u``; the whole-A2U figures are at tt, fast and slow, and the
@@ -287,8 +287,9 @@ The zero nulls each node against the replica on its own, so both the
 difference of the nodes (the offset row) and their level against the pairs'
 source (the x-only term of DR20) are stored. It runs at power-up, after the
 supply has settled, and once per frame while the photodiode integrates, for
-10 us with the sequencer's 10 ns edges. 5 us settles at every corner in the
-reviewer's runs and 2 us leaves 3 to 6 mV.
+10 us with the sequencer's 10 ns edges. At power-up the zero needs the full
+10 us, and shorter zeros there fail. After a settled zero, a 5 us refresh
+settles.
 
 The benches power up in 1 us, raise az from 2 us to 12 us, and read their
 figures after the release. The node against the replica, from the iq bench
@@ -431,14 +432,13 @@ Area
 ~~~~
 
 The study's estimate sums the kit's PCell boxes at the schematic sizes:
-708 um2 for 67 transistors, against 271 um2 for
-attempt 3's 44, and 320 um2 for the four capacitors, which go
-over the transistors. With two memories at the 193.6 um2 that LVS gave for
-the first am2, the PE came to about 1096 um2 before the front end and wiring,
-against the 600 um2 row. The redrawn am2 takes 70.3 um2 (analog memory note),
-which brings the estimate to about 849 um2; the study prints it with the
-memory's area from ``jamloom/study.py``. The amplifiers (4/4 um inputs, 1/8 um mirrors) and
-the output path's matched devices take most of it.
+708 um2 for 67 transistors, against 271 um2 for attempt 3's 44, and 320 um2
+for the four capacitors, which go over the transistors. With two memories at
+the 70.3 um2 of the analog memory note, the PE comes to about 849 um2 before
+the front end and wiring, so this A2U misses the 600 um2 row. The study
+prints the estimate with the memory's area from ``jamloom/study.py``. The
+amplifiers (4/4 um inputs, 1/8 um mirrors) and the output path's matched
+devices take most of it.
 
 Hand analysis of the gain
 -------------------------
@@ -581,10 +581,16 @@ took 98 s on eight cores.
      - 63.6
      - 134.6
 
-offset, swing, twotone and settle are met at every corner, and twotone has
-6 dB to spare at sf_hot against the 1 dB we asked for. window misses at slow
-and sf_hot, window4 at four corners, pixel_offset at tt, and iq is far over
-both the stretch row and the plan's 20 uA.
+swing, twotone and settle are met at all five corners (tt, slow, fast,
+sf_hot and fs_cold) and offset at tt, the one corner where signoff runs its
+40 samples. twotone has 6 dB to spare at sf_hot against the 1 dB we asked
+for. window misses at slow and sf_hot, window4 at four corners, pixel_offset
+at tt, and iq is far over both the stretch row and the plan's 20 uA.
+
+The window's 1.2 V at fs_cold holds with vbp from the 8/16 um PMOS diode
+that every A2U bench uses. With a 1/2 um diode it fails at fs_cold in a
+reviewer's run of the PE, and our pinned grid already reads 1.1 V there, so
+the figure has no margin.
 
 The two-tone row holds on the nominal die, as the specification defines it.
 On the 40 mismatch samples of the offset row the reviewer found 16 dies
@@ -688,8 +694,11 @@ What stays open
   five times the gate area.
 - iq is 59.9 to 146.0 uA, against the plan's 20 uA and the 5 uA stretch row.
   The attenuators' dividers, the sinks and the load have their gates at vdd.
+- offset fails at the fast and hot crossing (ff, 3.0 V, 85 C) in a
+  reviewer's run of our offset bench. signoff runs offset at tt only and
+  ``make crossings`` does not run it, so no run of ours covers the crossing.
 - The A2U's transistor boxes are 708 um2, against 271 um2 for the landed
-  A2U, and the PE estimate is about 1096 um2 against the 600 um2 row.
+  A2U, and the PE estimate is about 849 um2 against the 600 um2 row.
 - The reviewer's findings on mismatched dies (two-tone, residue of the zero
   beyond 0.25 mV on 1 to 4 nodes in 40), headroom and noise are listed with
   their state in ``doc/design_review.rst``.

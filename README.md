@@ -15,7 +15,7 @@ mirrored about both axes, which is the block that is signed off whole.
 | am2 | analog memory: 1 um store switch, 46 fF hold capacitor on cap_cmim over the devices, PMOS read follower in its own well with a current source that stays on, transmission-gate read switch onto pix | drawn in two rows, 70.3 um2 with its ports on the bottom edge; DRC, LVS and extraction clean, droop, store_lag and our row am2_area met at all five corners of `signoff/pe.toml`, see `doc/am2.rst` |
 | a2u | four triode-pair multipliers on two summing nodes, each held by an amplifier that a zero phase (`az`) nulls against a replica level, a mirror and a linear load, chosen by the multiplier study | schematic only (`schematics/a2u.spice`); on the schematic swing, twotone and settle are met at all five corners and offset at tt over 40 samples, window (1.0 V at slow and sf_hot), window4 (1.1 V at four corners) and our pixel_offset are missed (`signoff run signoff/pe.toml`), see `doc/multiplier_study.rst` |
 | frontend | reset PMOS to vrst, NMOS follower and NMOS load on vbias | schematic only (`schematics/frontend.spice`), see `doc/frontend.rst` |
-| pe | front end, two am2, the a2u and the select inverters | schematic only (`schematics/pe.spice`); pix_dark, pix_full, pix_span and our store_drive met at all five corners on the schematic |
+| pe | front end, two am2, the a2u and the select inverters, sharing one vbp, which comes from an 8/16 um PMOS diode fed with 1 uA | schematic only (`schematics/pe.spice`); pix_dark, pix_full, pix_span and our store_drive met at all five corners on the schematic, with vbp from the 1/2 um diode of the front end's and memory's benches |
 | tile | four PEs mirrored about both axes | not built, see signoff/pending |
 
 The memory's schematic is `schematics/am2.spice`, written as a SPICE
