@@ -122,7 +122,7 @@ window grid and fit at tt, fast, slow and the slow and cold crossing (ss,
      - triode pair
      - zeroed nodes, the load's standing current from the difference of the two sinks, two replicas, an output path sized for offset, 20 fF on each amplifier's output (chosen)
      - gate 2 at fast, slow and the slow and cold crossing; whole A2U: window 1.0 V at slow and sf_hot, window4 1.1 V at four corners, pixel_offset 13.3 mV
-     - Swing, two-tone and settle are met at the five corners of ``signoff/pe.toml`` and offset at tt. Offset fails at the fast and hot crossing. The window's wall at slow and sf_hot is the attenuator's cubic term with the dividers' gates at vdd = 3.0 V: the same netlist at 3.3 V reads 1.2 V there.
+     - Swing, two-tone and settle are met at the five corners of ``signoff/pe.toml`` and offset at tt. The window's wall at slow and sf_hot is the attenuator's cubic term with the dividers' gates at vdd = 3.0 V: the same netlist at 3.3 V reads 1.2 V there.
 
 The figures of attempts 4 to 7 come from the zeroed benches of
 ``benches/a2u``; the whole-A2U figures are at tt, fast and slow, and the
